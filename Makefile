@@ -2,8 +2,8 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/segdom.toml
 
-# The CI configuration stops conversion runs at 10 minutes. Runs outside CI use a copy
-# with every time-out twenty times longer.
+# The ten trim searches outside CI use a copy of the configuration with every time-out
+# twenty times longer.
 LONG = build/segdom-long.toml
 
 .PHONY: test unit signoff conversion conversion-corners trim-samples supply-order
@@ -18,17 +18,17 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 # MAIN JOB
-conversion: $(LONG)
-	$(SIGNOFF) sim $(LONG) conversion --corner tt
+conversion:
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # OUTSIDE CI
 $(LONG): $(CONFIG)
 	mkdir -p build
 	{ echo 'patience = 20'; cat $(CONFIG); } > $@
 
-conversion-corners: $(LONG)
-	-$(SIGNOFF) sim $(LONG) conversion --corner slow
-	-$(SIGNOFF) sim $(LONG) conversion --corner fast
+conversion-corners:
+	-$(SIGNOFF) sim $(CONFIG) conversion --corner slow
+	-$(SIGNOFF) sim $(CONFIG) conversion --corner fast
 
 trim-samples: $(LONG)
 	$(SIGNOFF) sim $(LONG) trim --corner tt --samples 10

@@ -3,23 +3,29 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
+from measure.decode import weighted_count
+from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
-from measure.sinc3 import bits_from_levels, decode
+from measure.sinc3 import bits_from_levels
 
 FULL_SCALE = 0.9
 
 
 def main(folder):
     info = read_info(folder / "conversion_info.txt")
-    vin, vdd, period, cycles = need(info, "vin_dc", "vdd", "period", "cycles")
-    table = read_table(folder / "conversion_dout.txt")
-    times, levels = column(table, "time"), column(table, "v(dout)")
+    vin, vdd, _, cycles = need(info, "vin_dc", "vdd", "period", "cycles")
+    cycles = int(cycles)
+    table = read_table(folder / "conversion_waves.txt")
+    times, dout, phase2 = column(table, "time"), column(table, "v(dout)"), column(table, "v(xdut.p2)")
 
-    # one sample in the middle of each phase 2, where q holds the decision of that cycle
-    samples = [interpolate(times, levels, index * period) for index in range(1, int(cycles) + 1)]
-    bits = bits_from_levels(samples, vdd)
-    decoded = decode(bits, FULL_SCALE)
+    # q holds each cycle's decision through phase 2, where the DAC uses it
+    middles = pulse_middles(times, phase2, vdd / 2)
+    if len(middles) < cycles:
+        raise MeasureError(f"{len(middles)} whole phases 2 in the record, {cycles} needed")
+    bits = bits_from_levels([interpolate(times, dout, at) for at in middles[:cycles]], vdd)
+    decoded = weighted_count(bits, FULL_SCALE)
 
+    print(f"first_decision = {2 * bits[0] - 1}")
     print(f"ones = {sum(bits)}")
     print(f"decoded_mv = {decoded * 1e3:.4f}")
     print(f"error_mv = {abs(decoded - vin) * 1e3:.4f}")

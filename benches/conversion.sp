@@ -1,19 +1,29 @@
-conversion: whole modulator converting a DC input
-.param cycles=200 pd_release=6u clk_level={vdd}
+conversion: whole modulator converting a DC input from its reset state
+* The record must hold the first 128 phases 2 after wake-up: pdh lets go about 15 us after
+* pd falls and phase 1 starts at the next rising clock edge, so 40 us covers the wake-up.
+.param cycles=128 pd_release=6u clk_level={vdd} wake=40u tmax=50n
 .include benches/modulator.inc
+
+* SOLVER
+* Looser than the project's options, and checked against them over twelve running cycles
+* at tt, slow and fast with the same bits and integrator outputs (doc/failures/solver-stalls.md).
+* reltol 5e-4, or a TMAX of 100 ns, let an integrator jump or the solver stall.
+.option reltol=3e-4 chgtol=1e-15 klu
+
 .csparam vin_dc={vin_dc}
 .csparam vdd={vdd}
 .csparam period={period}
 .csparam cycles={cycles}
+.csparam stop={pd_release + wake + (cycles + 1)*period}
+.csparam tmax={tmax}
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(dout)
-let stop = cycles*period + 1u
-tran $&period $&stop 0 50n uic
+save v(dout) v(xdut.p2)
+tran $&period $&stop 0 $&tmax uic
+rusage time totiter accept rejected
 echo "vin_dc $&vin_dc vdd $&vdd period $&period cycles $&cycles" > conversion_info.txt
-linearize v(dout)
-wrdata conversion_dout.txt v(dout)
+wrdata conversion_waves.txt v(dout) v(xdut.p2)
 .endc
 .end

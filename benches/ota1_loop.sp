@@ -24,7 +24,7 @@ VBENCH bench 0 1.2
 IBIAS bench ibias 20n
 
 * AMPLIFIER, CMFB AND BIAS
-XBIAS ibias low ib1 ib2 cmbias vdd 0 bias
+XBIAS ibias low ib1 ib2 cmbias timer vdd 0 bias
 RIB2 ib2 vdd 1
 XOTA sumn_g sump_g outp outn cmctl_o ib1 low vdd 0 ota1
 XCMFB outp outn vcm cmbias cmctl_f p1 p1b p2 p2b low vdd 0 cmfb

@@ -56,8 +56,8 @@ class Bench:
         times = column(table, "time")
         difference = [p - n for p, n in zip(column(table, "v(outp)"), column(table, "v(outn)"))]
 
-        # pd falls at 6 us and the presets let go 20 us later, so the first integration is in
-        # cycle 4; the output holds in phase 1, sampled in its middle, half a period into a cycle
+        # pd falls at 6 us and the presets let go 14 to 16 us later, so the first integration
+        # is in cycle 3; the output holds in phase 1, sampled in its middle, half a period into a cycle
         samples = [interpolate(times, difference, (FIRST_CYCLE + index) * PERIOD + PERIOD / 2)
                    for index in range(SETTLE_CYCLES + MEASURE_CYCLES)]
         slope = drift_per_cycle(samples, SETTLE_CYCLES)

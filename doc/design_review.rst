@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it.
 R1 to R10 come from that review, R11 to R16 from a second reading of the plan and from
-the first transistor runs. Each row names the bench or run that covers it. A bench that
+the first transistor runs. N1 to N10 come from the review of the first netlists and V1 to
+V5 from the review of the revised plan; where a row says open, its fix is not built yet. Each row names the bench or run that covers it. A bench that
 is built but not yet met is on the pending list with its figure.
 
 .. list-table::
@@ -71,7 +72,7 @@ is built but not yet met is on the pending list with its figure.
    * - R10
      - A 20 nA diode charges only about 0.8 pF by 0.5 V in 20 us.
      - minor
-     - The presets are released only after the bias lines have had at least 12 us (R15).
+     - The presets are released only after the bias lines have had about 15 us (R15).
      - wakeup bench prints ota1_bias_settle_us and ota2_bias_settle_us, row wakeup_bias
    * - R11
      - An NMOS refresh device from vdd on the PMOS QFG gate turns on once that gate swings
@@ -104,13 +105,87 @@ is built but not yet met is on the pending list with its figure.
      - With cmbias at its off rail in power-down, the CMFB presets took the charge of vdd
        instead of cmbias, and the outputs woke about 0.33 V below vcm.
      - serious
-     - pdh falls 12 to 20 us after pd, on a rising clock edge, when cmbias has settled.
+     - A 0.6 pF timer in clockgen, discharged by a 20 nA bias unit that starts only with the
+       bias, releases pdh 14.4 to 16.1 us after pd (slow, tt, fast), when cmbias has settled.
      - wakeup bench
    * - R16
      - The whole modulator takes about 40 s of CPU a cycle in ngspice, not the 1.4 s the
        CI table assumed, so a 200-cycle conversion run takes over two hours.
      - serious for CI time
-     - None yet. The conversion bench uses the shortest record that a sinc3 word of 64
-       needs (200 cycles), which took 2 h 15 min a run at tt. CI stops conversion runs at
-       10 minutes, and their rows stay pending.
+     - See N1.
      - measured times in the README, doc/failures/solver-stalls.md
+   * - N1
+     - A running cycle of the whole modulator costs about 40 s of CPU, so the conversion rows never finish in CI.
+     - serious
+     - clockgen rebuilt around a preset timer with short delay and gap devices (164 MOSFETs, not 219), 1 fF or more on every latch and stack node, and reltol 3e-4, chgtol 1e-15 and KLU in the conversion deck: 12.3, 13.4 and 11.6 s a cycle at tt, slow and fast. The 10 s aim is not reached (three attempts in doc/failures/solver-stalls.md).
+     - twelve-cycle runs against the reference options at tt, slow and fast (same bits and states); conversion rows in CI; README
+   * - N2
+     - qfg_line reads the sample after the bottom-plate switch has injected into the floating plate.
+     - serious
+     - open
+     - sampling_linearity stays pending
+   * - N3
+     - The PMOS refresh device of the QFG switch sees 4.4 V across its oxide at tt.
+     - serious
+     - open
+     - not yet covered
+   * - N4
+     - The OTA1 summing nodes go below vss at the start of phase 2 with a 0.6 V input.
+     - serious
+     - open
+     - conversion at ±0.6 V at every corner reads the total error only
+   * - N5
+     - OTA1 output devices leave saturation at full swing at slow.
+     - serious at slow
+     - open
+     - conversion at ±0.6 V at slow reads the total error only
+   * - N6
+     - Uncascoded bias mirrors deliver 1.47 times their design current.
+     - minor
+     - open
+     - power at tt
+   * - N7
+     - The OTA1 common-mode loop at slow is conditionally stable.
+     - serious
+     - open
+     - ota1_cm_phase_margin stays pending
+   * - N8
+     - Power-down current at fast is 101 nA, mostly gate tunnelling in clockgen.
+     - serious
+     - The long lv delay tails are gone with the new clockgen and the timer precharge is hv; 50.6 nA at fast, still 0.6 nA over.
+     - pd_current at fast, pending with three attempts in doc/failures/pd-current.md
+   * - N9
+     - gate_rest takes the magnitude, so it fails harmless off-direction rests.
+     - minor
+     - open
+     - gate_rest stays pending
+   * - N10
+     - The ota1_loop operating point came through ngspice's transient fallback.
+     - minor
+     - open
+     - not yet covered
+   * - V1
+     - Nine conversion records at 10 s a cycle put CI near an hour, and above 13.3 s a record passes the default 30-minute run limit.
+     - serious
+     - The conversion bench sets its own limit of 90 minutes, and the record is the 128 cycles of the weighted count, not 190 for sinc3.
+     - CI time in the README
+   * - V2
+     - Decoded from zero state, the first decision weighs most, and a decision on exactly zero input can leave the latch unresolved.
+     - serious
+     - Phases start only after the timer has let pdh go, with the presets holding zero charge, and clockgen holds the comparator in reset through the first strobe, so the first decision is -1 (doc/failures/first-decision.md). No phase 2 can come before the first phase 1 (doc/failures/first-phase-race.md).
+     - conversion prints first_decision at every corner and input
+   * - V3
+     - The decoder bound came from a coarse grid; a normalised CoI2 is wrong for this loop.
+     - moderate
+     - The conversion bench decodes with the exact weights N + 1 - k of the loop from zero state.
+     - tests/test_decode.py: worst ideal-loop error 0.592 mV over ±0.75 of full scale on a 1e-4 grid
+   * - V4
+     - Sampling linearity read between the switch openings no longer sees signal-dependent charge loss.
+     - serious
+     - open
+     - not yet covered
+   * - V5
+     - The oxide rule allowed VDDH on every hv device, above the 3.3 V rating.
+     - moderate
+     - open
+     - not yet covered

@@ -16,13 +16,24 @@ def crossings(times, values, threshold, rising):
 
 def gap_middles(times, opening, closing, threshold):
     """Middle of each gap between a fall of opening and the next rise of closing."""
-    falls = crossings(times, opening, threshold, rising=False)
-    rises = crossings(times, closing, threshold, rising=True)
-    middles = []
-    for fall in falls:
-        later = [rise for rise in rises if rise > fall]
-        if later:
-            middles.append(0.5 * (fall + later[0]))
+    middles = _middles(crossings(times, opening, threshold, rising=False),
+                       crossings(times, closing, threshold, rising=True))
     if not middles:
         raise MeasureError("no gap between the two phases")
+    return middles
+
+
+def pulse_middles(times, values, threshold):
+    """Middle of each whole high pulse: a rise followed by a fall, both inside the record."""
+    return _middles(crossings(times, values, threshold, rising=True),
+                    crossings(times, values, threshold, rising=False))
+
+
+def _middles(starts, ends):
+    """Middle between each start and the first end after it."""
+    middles = []
+    for start in starts:
+        later = [end for end in ends if end > start]
+        if later:
+            middles.append(0.5 * (start + later[0]))
     return middles

@@ -1,4 +1,4 @@
-.subckt bias ibias pd ib1 ib2 cmbias vdd vss
+.subckt bias ibias pd ib1 ib2 cmbias timer vdd vss
 
 * POWER-DOWN COMPLEMENT
 XMIN pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -10,10 +10,11 @@ XMD ibias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u p
 XMOFF ibias pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * MIRRORS
-* One unit each; every OTA diode and the cmbias diode takes 20 nA.
+* One unit each; every OTA diode, the cmbias diode and the clockgen preset timer take 20 nA.
 XM1 ib1 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM2 ib2 ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM3 cmbias ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM4 timer ibias vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CMFB REFERENCE
 * Replica of the OTA load unit, so cmctl rests at cmbias when the outputs sit at vcm.

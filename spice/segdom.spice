@@ -3,15 +3,15 @@
 
 * CLOCKS AND BIAS
 * pdhsense is the same net as pdh here; in layout it is the far end of the pdh wire
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdh vdd vddh vss clockgen
-XBIAS ibias pd ib1 ib2 cmbias vdd vss bias
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdh timer latch_reset vdd vddh vss clockgen
+XBIAS ibias pd ib1 ib2 cmbias timer vdd vss bias
 
 * LOOP
 XINT1 vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim4 trim0 trim1 trim2 trim3
 + out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pdhb pd vdd vddh vss integrator1
 XINT2 out1p out1n vrefp vrefn vcm vcmi out2p out2n cmbias ib2
 + p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pdhb pd vdd vddh vss integrator2
-XCMP out2p out2n vcm vcmi p1 p1b p2 p2b q qb pd vdd vss comparator
+XCMP out2p out2n vcm vcmi p1 p1b p2 p2b q qb latch_reset vdd vss comparator
 XOUT qb dout vdd vss inverter
 
 * WIRE LOADS
@@ -31,6 +31,7 @@ XWO1N out1n vss cparasitic c=6f
 XWO2P out2p vss cparasitic c=6f
 XWO2N out2n vss cparasitic c=6f
 XWCM cmbias vss cparasitic c=10f
-XWL0 p1db vss cparasitic c=0.3f
-XWL1 p2db vss cparasitic c=0.3f
+XWL0 p1db vss cparasitic c=1f
+XWL1 p2db vss cparasitic c=1f
+XWT timer vss cparasitic c=2f
 .ends segdom

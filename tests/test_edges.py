@@ -1,7 +1,7 @@
 import unittest
 
 from measure import MeasureError
-from measure.edges import crossings, gap_middles
+from measure.edges import crossings, gap_middles, pulse_middles
 
 
 class Edges(unittest.TestCase):
@@ -19,6 +19,18 @@ class Edges(unittest.TestCase):
         self.assertEqual(gap_middles(times, first, second, 0.5), [2.5])
         with self.assertRaises(MeasureError):
             gap_middles(times, second, [0] * 9, 0.5)
+
+    def test_pulse_middles(self):
+        times = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9]
+        # high from 1.5 to 3.5 and from 5.5 to 7.5; the rise at 8.5 has no fall in the record
+        values = [0, 0, 1, 1, 0, 0, 1, 1, 0, 1]
+        self.assertEqual(pulse_middles(times, values, 0.5), [2.5, 6.5])
+        # a record that starts high skips the part pulse
+        starting_high = [1, 1, 0, 0, 1, 1, 0, 0, 1, 1]
+        self.assertEqual(pulse_middles(times, starting_high, 0.5), [4.5])
+        self.assertEqual(pulse_middles(times, [0] * 10, 0.5), [])
+        with self.assertRaises(MeasureError):
+            pulse_middles([0], [1], 0.5)
 
 
 if __name__ == "__main__":

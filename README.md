@@ -83,12 +83,12 @@ switch on-resistance at the slow corner is 2.57, 3.50 and 6.66 kohm at 0.10, 0.5
 |---|---|---|
 | qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdhb refresh |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
-| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, pdh release and pdhsense |
+| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer for pdh, pdhsense, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB with power-down presets |
 | trim_array | spice/trim_array.spice | 4-bit 10 fF binary array, one per side, sign and magnitude |
 | comparator | spice/comparator.spice | SC level shifter, dynamic latch, SR latch |
-| bias | spice/bias.spice | pd-gated mirrors from the bench current, cmbias replica |
+| bias | spice/bias.spice | pd-gated mirrors from the bench current, cmbias replica, timer current |
 | topswitch, pdswitch, dacgate, inverter | spice/ | small switches and gates |
 | integrator1, integrator2, segdom | spice/ | parents, included by the benches |
 
@@ -100,10 +100,13 @@ adds 1.5 mV of input-referred offset per LSB.
 
 pd holds every phase low and the comparator reset. pdh, pd shifted to VDDH, presets the
 summing nodes to vcmi, the OTA outputs to vcm and the CMFB capacitors to vcm against cmbias,
-and holds every QFG gate at its off rail. After pd falls, pdh is released on a rising clock
-edge 12 to 20 us later, once the bias lines have settled, and phase 1 starts whole at the
-next rising edge after pdh is sensed low at its far end. pd must be high while either
-supply ramps.
+and holds every QFG gate at its off rail. pd also holds a 0.6 pF timer capacitor in clockgen
+at VDD. After pd falls, a 20 nA unit of the bias discharges it, so pdh is released about
+15 us later (14.4, 15.6 and 16.0 us at slow, tt and fast), once the bias lines have settled.
+Phase 1 starts whole at the next rising clock edge after pdh is sensed low at its far end.
+The comparator stays in reset through the first strobe, so the first decision of a
+conversion is always -1, and the integrators start from the zero charge of the presets.
+pd must be high while either supply ramps.
 
 ## Running
 

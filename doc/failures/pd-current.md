@@ -36,6 +36,12 @@ blocks unchanged that is about 55 nA in all, still above 50 nA. What is left is 
 over many minimum devices at 1 to 2 nA each, mostly gate tunnelling of NMOS gates held
 high (about 4 nA per um² of lv gate at this corner).
 
-It is not in the netlist because the conversion bench, which takes over two hours, was
-already running on the present clock timing. Next: take attempt 2 in, move the logic that
-holds gates high in power-down to shorter or hv devices, and run the conversion bench again.
+It did not go into the netlist; attempt 3 replaced it.
+
+Attempt 3, in the netlist: the clockgen with the preset timer and without long delay tails
+(doc/failures/solver-stalls.md, third round). The timer precharge device is hv, and the
+delays and gaps use short weak PMOS devices. pd_current reads 50.61 nA at fast (49.98 nA
+from VDD, 0.63 nA from VDDH) and 2.11 nA at tt (signoff sim pd_current at each corner,
+schematic). The row is still missed by 0.6 nA. No breakdown by block has been run on this
+netlist yet. The next step is that breakdown, then lv gates held high in power-down moved
+to hv devices or to gates held low.

@@ -70,3 +70,88 @@ Two changes were tried on a copy of the netlist and are not in it:
 
 Status: CI stops each conversion run at 10 minutes, and conversion_tt and conversion stand
 in signoff/pending. The trim searches finish in CI (13 to 16 minutes a sample).
+
+## Third round: a smaller clock generator
+
+The release chain and the long-tail delay receivers are gone from clockgen. A 0.6 pF
+timer capacitor discharged by a 20 nA bias unit releases pdh, the delayed phases and the
+gaps come from weak PMOS devices charging 5 and 40 fF, and every latch and stack node
+carries at least 1 fF of wire load. clockgen went from 219 to 154 MOSFETs (164 with the
+latch of doc/failures/first-phase-race.md).
+
+Each run below is the whole modulator with a 0.6 V input, 12 running cycles from 33.3 to
+127 us (ngspice rusage before and after them), in /work/exp outside the repository with
+signoff's corner libraries. The reference is the project's options (gear, reltol 1e-4,
+chgtol 1e-16, TMAX 50 ns). "Same" means the same 13 bits and both integrator outputs
+within 0.05 mV at the end of every phase 2.
+
+| run | corner | reltol, chgtol, solver, TMAX | CPU a cycle | points a cycle (accepted, rejected) | result |
+|---|---|---|---|---|---|
+| ref | tt | 1e-4, 1e-16, sparse, 50 ns | 24.0 s | 1661, 617 | reference |
+| refS | slow | 1e-4, 1e-16, sparse, 50 ns | 24.0 s | 1704, 617 | reference |
+| refF | fast | 1e-4, 1e-16, sparse, 50 ns | 21.2 s | 1582, 578 | reference |
+| a | tt | 1e-4, 1e-16, KLU, 50 ns | 21.8 s | 1661, 618 | same |
+| b | tt | 1e-4, 1e-15, KLU, 50 ns | 14.7 s | 1035, 377 | same |
+| c | tt | 1e-3, 1e-16, KLU, 50 ns | | | a phase 2 before the first phase 1, first decision lost |
+| d | tt | 1e-3, 1e-15, KLU, 50 ns | | | latch_reset let go when pdh fell |
+| e2 | tt | 3e-4, 1e-15, KLU, 50 ns | 12.3 s | 733, 253 | same |
+| eS | slow | 3e-4, 1e-15, KLU, 50 ns | 13.4 s | 767, 278 | same |
+| eF | fast | 3e-4, 1e-15, KLU, 50 ns | 11.6 s | 711, 246 | same |
+| g | tt | 3e-4, 1e-15, KLU, 200 ns | | | stopped at 103.5 us |
+| gF | fast | 3e-4, 1e-15, KLU, 200 ns | | | latch_reset let go in the first phase 1, an integrator jumped |
+| j | tt | 5e-4, 1e-15, KLU, 200 ns | 7.6 s | | same |
+| k | tt | 5e-4, 1e-15, KLU, 200 ns | 9.3 s | | same |
+| kF | fast | 5e-4, 1e-15, KLU, 200 ns | 8.5 s | | same |
+| kS | slow | 5e-4, 1e-15, KLU, 200 ns | | | stopped at 20.6 us, where pdh falls |
+| m | tt | 5e-4, 1e-15, KLU, 100 ns | | | an integrator jumped by 0.63 V in cycle 10 |
+| mS | slow | 5e-4, 1e-15, KLU, 100 ns | | | stopped at 33.2 us, a rising clock edge |
+| mF | fast | 5e-4, 1e-15, KLU, 100 ns | | | same |
+
+ref, refS, refF, a to g and j were run before the state-hold capacitors and the squared-up
+timer receiver went in; the others are on the netlist as committed. The timer change moved
+pdh by 0.16 us and nothing else in these records.
+
+The clock edges are now two clusters a cycle of about 270 accepted points each, within
+12 ns of the clock edge (the phase that ends and its delayed phase, then the next phase and
+its delayed phase), and a TMAX of 50 ns puts another 156 points in between.
+
+The conversion deck uses reltol 3e-4, chgtol 1e-15 and KLU with TMAX 50 ns. That is 12.3,
+13.4 and 11.6 s a running cycle at tt, slow and fast, half of the reference cost and a
+third of the first netlists (about 40 s), but above the 10 s aimed at. Three attempts
+toward 10 s failed at the slow corner:
+
+1. reltol 5e-4 with TMAX 200 ns (runs j, k, kF at 7.6 to 9.3 s): at slow the solver stopped
+   where pdh falls, behind the slow timer ramp.
+2. The timer receiver squared up by three more inverters and about 10 fF on the latches
+   that switch only at wake-up (run kS): the pdh edge passed, and the run stopped at the
+   rising clock edge at 80.1 us.
+3. TMAX 100 ns with reltol 5e-4 (runs m, mS, mF): stopped at a clock edge at slow, and at
+   tt an integrator output jumped by 0.63 V in one cycle, which the reference does not do.
+
+The stops name vcm, as before, and their cause inside the circuit is still not known.
+
+### A stall in the full record
+
+The first full conversion run at tt with these options (signoff sim conversion) decoded
+-0.6 and 0.05 V with 0.295 and 0.172 mV of error, and stopped at 162.111 us with a 0.6 V
+input, 1.5 ns into a falling clock edge, with "Timestep too small" on vcm. The same deck
+stopped at the same time point every time it was run. The last accepted step was 1 ns long
+on the clock ramp, and at the next point Newton failed at every step size down to 6e-20 s.
+Nothing else in the circuit was moving. The p2 request stack nodes, between two off
+devices, sat at -24.5 mV.
+
+The same deck run to 170 us with one change each:
+
+| change | result |
+|---|---|
+| none | stopped at 162.111 us |
+| itl4 = 50 | stopped at 162.111 us |
+| trapezoidal integration | stopped at 115.2 us |
+| clock edges of 1 ns or 2 ns instead of 5 ns | ran |
+| trtol = 3 | ran, 30% more points |
+| rshunt = 1e12 | ran |
+
+These runs cannot be read as fixes. The full record with rshunt = 1e12 passed 162 us but
+decoded 576.0 mV for 0.6 V: its wake-up began with a phase 2 (doc/failures/first-phase-race.md),
+so its first decision was taken on zero input, and the other changes may have moved the
+wake-up in the same way. The clockgen fix for that race went in before the next runs.
