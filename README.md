@@ -115,11 +115,11 @@ part of the project. Only a run whose last line reads SIGNOFF PASS is signed off
 
 | command | what it does |
 |---|---|
-| `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 2 h 15 min of CPU a run |
+| `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 28 min of CPU a run, the three in parallel |
 | `make test` | the unit tests of the measurements, then `signoff run signoff/segdom.toml` |
 | `make conversion-corners`, `make trim-samples`, `make supply-order` | longer runs outside CI |
 
-`.ci/run` installs what these need and runs `make test`. The targets outside CI use
+`.ci/run` installs what these need and runs `make test`. `make trim-samples` uses
 build/segdom-long.toml, a copy of the configuration with every time-out twenty times longer.
 
 ## Simulation time
