@@ -36,7 +36,7 @@ is built but not yet met is on the pending list with its figure.
      - hv refresh devices hold every QFG gate at its off rail while pdh is high; pd must
        be high while either supply ramps.
      - every modulator bench ramps VDDH before VDD with pd high; row gate_rest; the
-       reverse order (make supply-order) wakes in 36.5 and 43.4 us at slow and fast with
+       reverse order (make supply-order) woke the first netlists in 36.5 and 43.4 us at slow and fast with
        the open gates 82 mV beyond their rails in the off direction, as in normal order
    * - R4
      - A search that resets between codes could draw new mismatch at every step.

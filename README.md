@@ -20,62 +20,54 @@ inverters on VDDH, so the switch conducts from 0 V to VDD without a clock double
 ## Results
 
 Figures from `signoff run signoff/segdom.toml` in CI (`.ci/run` on a clean clone, commit
-0874dbd) on the schematic netlists (transistors with junction areas and estimated wire
-loads), except the conversion figures, which come from runs outside CI (see below). Nothing
-is drawn or extracted yet. Rows that are not met stand in signoff/pending.
+fcd2dcd) on the schematic netlists (transistors with junction areas and estimated wire
+loads). Nothing is drawn or extracted yet. Rows that are not met stand in signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.064 | | | schematic, conversion (see below) |
-| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.008 | 0.012 | 0.029 | schematic, conversion (see below) |
-| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.078 | | | schematic, conversion (see below) |
-| ota1_dm_phase_margin | at least 60 deg | 120.7 | 122.4 | 97.9 | schematic, ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 96.4 | not read | 80.3 | schematic, ota1_loop |
-| ota2_dm_phase_margin | at least 60 deg | 89.4 | 107.2 | 71.1 | schematic, ota2_loop |
-| ota2_cm_phase_margin | at least 45 deg | 102.1 | 107.5 | 84.8 | schematic, ota2_loop |
-| sampling_linearity | at most 100 uV | | 340.9 | | schematic, qfg_line |
-| wakeup | at most 100 us | 42.1 | 36.5 | 43.4 | schematic, wakeup |
-| wakeup_stretch | at most 40 us (stretch) | 42.1 | 36.5 | 43.4 | schematic, wakeup |
-| offset_trimmed, 10 mismatch samples | within ±1 mV | 0.637 (worst) | | | schematic, trim |
-| offset_untrimmed (stretch, sigma) | reported only | 2.553 | | | schematic, trim |
-| trim_injection (project) | at most 5 % | 0.041 | | | schematic, trim without mismatch |
+| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.295 | 0.295 | stopped | schematic, conversion |
+| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | stopped | schematic, conversion |
+| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.295 | 0.295 | 0.517 | schematic, conversion |
+| ota1_dm_phase_margin | at least 60 deg | 120.7 | 122.5 | 97.8 | schematic, ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 96.3 | not read | 80.3 | schematic, ota1_loop |
+| ota2_dm_phase_margin | at least 60 deg | not read | 109.9 | 71.1 | schematic, ota2_loop |
+| ota2_cm_phase_margin | at least 45 deg | not read | 107.5 | 84.8 | schematic, ota2_loop |
+| sampling_linearity | at most 100 uV | | 310.2 | | schematic, qfg_line |
+| wakeup | at most 100 us | 34.5 | 27.7 | 35.9 | schematic, wakeup |
+| wakeup_stretch | at most 40 us (stretch) | 34.5 | 27.7 | 35.9 | schematic, wakeup |
+| offset_trimmed, 10 mismatch samples | within ±1 mV | 0.389 (worst) | | | schematic, trim |
+| offset_untrimmed (stretch, sigma of 10 samples) | reported only | 3.657 | | | schematic, trim |
+| trim_injection (project) | at most 5 % | 0.034 | | | schematic, trim without mismatch |
 | trim_repeat (project), 10 samples | at most 10 uV | 0 | | | schematic, trim |
-| gate_rest (project) | at most 50 mV | 92.9 | 82.9 | 82.3 | schematic, wakeup |
-| phase_after_pdh (project) | at least 0.1 us | 7.81 | 7.81 | 7.81 | schematic, wakeup |
+| gate_rest (project) | at most 50 mV | 92.7 | 82.7 | 84.9 | schematic, wakeup |
+| phase_after_pdh (project) | at least 0.1 us | 3.81 | 4.99 | 3.34 | schematic, wakeup |
 | first_phase_whole (project) | at least 3.5 us | 3.91 | 3.91 | 3.91 | schematic, wakeup |
-| wakeup_bias (project) | at most 100 us | 1.81 | 8.72 | 1.81 | schematic, wakeup |
-| power | at most 5 uW | 2.92 | | | schematic, power (VDD 2.45, VDDH 0.47) |
-| pd_current | at most 50 nA | | | 101.1 | schematic, pd_current |
+| wakeup_bias (project) | at most 100 us | 1.81 | 8.86 | 1.81 | schematic, wakeup |
+| power | at most 5 uW | 2.86 | | | schematic, power (VDD 2.40, VDDH 0.47) |
+| pd_current | at most 50 nA | | | 51.3 | schematic, pd_current |
 
-The trim search on the ten mismatch samples at tt picks codes from -3 to +2 and leaves
-residuals from -0.551 to +0.637 mV, from offsets of -3.051 to +4.432 mV before trim. Each
-search took 6 or 7 runs of the first integrator, and the code-0 run repeated after it read
-exactly the first value in every sample.
+"Stopped" marks a record in which ngspice stopped with "Timestep too small"
+(see Simulation time). The two ota2 margins at tt were not read, because the loop bench's
+operating point settled with both outputs at 0.97 V; they stand in signoff/pending.
 
-The conversion figures do not come from CI, which stops every conversion run at 10 minutes
-(see Simulation time). They come from the conversion deck run outside signoff, with signoff's tt
-header and the project's solver options, on the netlist as committed; the only difference
-is that its VDDH ramp started at 0 s instead of 1 ps. Each run took 2 h 15 min, three in
-parallel, and decoded -599.936, 50.008 and 599.922 mV from 37, 107 and 167 ones in 200
-cycles. At slow and fast the 0.05 V input decodes to 49.988 and 50.029 mV (the same deck with
-signoff's slow and fast headers).
-`signoff run` has not yet judged them, and the other corner runs are not finished.
+Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
+both integrators at zero charge until the timer lets pdh go, and the first decision is -1.
+The DC input is decoded from the first 128 decisions with the exact weights of the loop
+from that state (129 for the first decision, 2 for the last), whose worst error on the
+ideal loop over ±0.75 of full scale is 0.592 mV (tests/test_decode.py). The records that
+ran give 22, 67 and 106 ones, the counts of the ideal loop.
 
-Without mismatch the trim array injects -22.509 and +22.509 mV at codes -15 and +15, against
-22.5 mV. The open QFG gates rest up to 93 mV beyond their rails, in the direction that
+The open QFG gates rest up to 93 mV beyond their rails, in the direction that
 keeps the switch off, because the switch terminals move while the gate floats.
 
-With VDD ramped before VDDH (`make supply-order`, outside CI) the modulator wakes in 36.5 us
-at slow and 43.4 us at fast, and the open gates rest 81.7 and 82.0 mV beyond their rails, in
-the off direction, as they do in the normal order.
+The power-down current is 2.11 nA at tt (signoff sim pd_current at tt); the specification
+holds it at fast only. At the slow corner the OTA1 common-mode loop in phase 2 dips to about
+-185 degrees near 10 kHz with 16 dB of gain, and the loop bench refuses to read a margin
+from it. The QFG switch on-resistance at the slow corner is 2.57, 3.50 and 6.64 kohm at
+0.10, 0.55 and 1.00 V (qfg_line).
 
-The power-down current is 8.8 nA at tt and 1.1 nA at slow (the pd_current deck run outside
-signoff with the same corner headers); the specification holds it at fast only.
-
-At the slow corner the OTA1 common-mode loop in phase 2 dips to about -185 degrees near
-10 kHz with 16 dB of gain, and the loop bench refuses to read a margin from it. The QFG
-switch on-resistance at the slow corner is 2.57, 3.50 and 6.66 kohm at 0.10, 0.55 and
-1.00 V (qfg_line).
+The reverse supply order (`make supply-order`) has not been run on this netlist. On the
+first netlists it woke in 36.5 us at slow and 43.4 us at fast.
 
 ## Blocks
 
@@ -124,28 +116,37 @@ build/segdom-long.toml, a copy of the configuration with every time-out twenty t
 
 ## Simulation time
 
-ngspice needs about 40 s of CPU for each clock cycle of the whole modulator with the
-project's solver options (gear, reltol 1e-4, chgtol 1e-16), measured on a 12-cycle run at
-tt. Most of it is spent in about 300 time points at each of the six clusters of edges in a
-cycle. Looser options stop with "Timestep too small" or let latches change state inside one
-step (doc/failures/solver-stalls.md). A 200-cycle conversion run therefore takes over two
-hours, far above the 30 minutes that CI aims at.
+The whole-modulator records set the CI time. CPU and time points for each running cycle,
+from ngspice rusage over twelve running cycles (33.3 to 127 us) of the conversion deck with
+a 0.6 V input, run outside signoff with its corner libraries (doc/failures/solver-stalls.md
+has every run):
 
-CI therefore stops each conversion run at 10 minutes (the minutes of the conversion bench
-in signoff/segdom.toml). Those runs fail in CI, and conversion_tt and conversion stand in
-signoff/pending until the modulator simulates fast enough. Every other bench runs to its end.
+| netlist and options | corner | CPU a cycle | accepted, rejected points a cycle |
+|---|---|---|---|
+| first netlists, gear, reltol 1e-4, chgtol 1e-16, TMAX 50 ns | tt | about 40 s | 2177, 843 |
+| timer clockgen, same options | tt, slow, fast | 24.0, 24.0, 21.2 s | 1661 to 1704, 578 to 617 |
+| timer clockgen, reltol 3e-4, chgtol 1e-15, KLU, TMAX 50 ns (the conversion deck) | tt, slow, fast | 12.3, 13.4, 11.6 s | 711 to 767, 246 to 278 |
 
-The whole `.ci/run` on a clean clone (commit 0874dbd, 8 cores) took 40 min 52 s of wall time
-and 281 min of CPU, of which `signoff run` took 2451 s. Wall times of each run in that CI
-run, with all eight cores busy:
+With the conversion deck's options the bits and both integrator outputs equal those of the
+reference options at each corner over those cycles. A whole conversion record (wake-up and
+128 cycles, 1054 us) took 1638 to 1707 s of CPU at tt with five runs sharing the machine
+(signoff sim conversion at tt). Looser options (reltol 5e-4, TMAX 100 or 200 ns) reached 7.6
+to 9.3 s a cycle at tt but stopped at slow or let an integrator jump, so the 10 s aim is not
+met yet. The solver still stops in some records ("Timestep too small", doc/failures/solver-stalls.md):
+in CI two of the three fast records stopped, and the conversion row stands in signoff/pending.
 
-| bench | runs | wall time each in CI |
-|---|---|---|
-| ota1_loop, ota2_loop | 3 each | under 15 s |
-| pd_current | 1 | 26 s |
-| qfg_line | 1 | 5 min 22 s at slow |
-| wakeup | 3 | 6 min 13 s to 6 min 35 s |
-| power | 1 | 10 min 39 s |
-| trim, no mismatch | 1 | 6 min 32 s (three codes) |
-| trim, one mismatch sample | 10 | 13 min 8 s to 15 min 57 s (six or seven codes) |
-| conversion | 9 | stopped at 10 min; about 2 h 15 min of CPU a run at tt outside CI |
+The whole `.ci/run` on a clean clone of commit fcd2dcd (8 cores) took 49 min 41 s of wall
+time and 369 min of CPU, of which `signoff run` spent 2979 s in its spec check. It ended in
+SIGNOFF FAIL only because of the two ota2 margins at tt, which the next commit lists as
+pending; every other failure of that run was already on the pending list. `.ci/run` has not
+yet been run on that next commit. CPU of each conversion record in that run (ngspice rusage),
+all eight cores busy:
+
+| record | tt | slow | fast |
+|---|---|---|---|
+| -0.6 V | 1513 s | 1582 s | stopped at 771.5 us after 1076 s |
+| 0.05 V | 1573 s | 1738 s | stopped at 22.0 us after 27 s |
+| 0.6 V | 1500 s | 1657 s | 1466 s |
+
+The trim searches, wakeup, power, qfg_line, pd_current and the loop benches ran after the
+conversion records and set the rest of the wall time.

@@ -42,6 +42,6 @@ Attempt 3, in the netlist: the clockgen with the preset timer and without long d
 (doc/failures/solver-stalls.md, third round). The timer precharge device is hv, and the
 delays and gaps use short weak PMOS devices. pd_current reads 50.61 nA at fast (49.98 nA
 from VDD, 0.63 nA from VDDH) and 2.11 nA at tt (signoff sim pd_current at each corner,
-schematic). The row is still missed by 0.6 nA. No breakdown by block has been run on this
+schematic), and 51.31 nA at fast in the CI run of commit fcd2dcd. The row is still missed. No breakdown by block has been run on this
 netlist yet. The next step is that breakdown, then lv gates held high in power-down moved
 to hv devices or to gates held low.

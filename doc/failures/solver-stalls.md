@@ -155,3 +155,13 @@ These runs cannot be read as fixes. The full record with rshunt = 1e12 passed 16
 decoded 576.0 mV for 0.6 V: its wake-up began with a phase 2 (doc/failures/first-phase-race.md),
 so its first decision was taken on zero input, and the other changes may have moved the
 wake-up in the same way. The clockgen fix for that race went in before the next runs.
+
+### Records after the fix
+
+With the started latch in clockgen, signoff sim conversion at tt decoded -0.6, 0.05 and
+0.6 V with 0.295, 0.172 and 0.295 mV of error, and the same 0.6 V deck with the slow and
+fast libraries, run outside signoff, with 0.295 and 0.517 mV. In the first CI run of this
+netlist two fast records stopped with "Timestep too small" on vcm: 0.05 V at 22.0 us, where
+pdh falls, and -0.6 V at 771.5 us. The conversion row stays pending for them. The stops are
+not yet understood; a stop at the pdh edge at slow went away when the timer receiver was
+squared up (run kS), so the pdh edge at fast is the first place to look.
