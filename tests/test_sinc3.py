@@ -1,18 +1,8 @@
 import unittest
 
 from measure import MeasureError
+from measure.decode import ideal_loop
 from measure.sinc3 import bits_from_levels, decode, sinc3_taps, sinc3_words
-
-
-def ideal_modulator(vin, cycles, full_scale=0.9):
-    """Difference equations of the second-order loop, a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25."""
-    first = second = 0.0
-    bits = []
-    for _ in range(cycles):
-        decision = 1 if second > 0 else -1
-        bits.append(1 if decision > 0 else 0)
-        first, second = first + 0.25 * (vin - decision * full_scale), second + 0.5 * first - 0.25 * decision * full_scale
-    return bits
 
 
 class Sinc3(unittest.TestCase):
@@ -35,7 +25,7 @@ class Sinc3(unittest.TestCase):
     def test_ideal_loop(self):
         for vin in (-0.6, 0.05, 0.6):
             with self.subTest(vin=vin):
-                self.assertAlmostEqual(decode(ideal_modulator(vin, 256), 0.9), vin, delta=2e-4)
+                self.assertAlmostEqual(decode(ideal_loop(vin, 256, 0.9), 0.9), vin, delta=2e-4)
 
     def test_word_alignment(self):
         # one 1 as the newest bit of the first word, then 64 bits older in the second,
