@@ -36,8 +36,9 @@ is built but not yet met is on the pending list with its figure.
      - hv refresh devices hold every QFG gate at its off rail while pdh is high; pd must
        be high while either supply ramps.
      - every modulator bench ramps VDDH before VDD with pd high; row gate_rest; the
-       reverse order (make supply-order) woke the first netlists in 36.5 and 43.4 us at slow and fast with
-       the open gates 82 mV beyond their rails in the off direction, as in normal order
+       reverse order (make supply-order) woke the timer netlist of 64aac47 in 27.7 and 35.9 us
+       at slow and fast with the open gates 81.5 and 84.7 mV beyond their rails in the off
+       direction, as in normal order (the first netlists: 36.5 and 43.4 us)
    * - R4
      - A search that resets between codes could draw new mismatch at every step.
      - serious if it happens

@@ -20,8 +20,8 @@ inverters on VDDH, so the switch conducts from 0 V to VDD without a clock double
 ## Results
 
 Figures from `signoff run signoff/segdom.toml` in CI (`.ci/run` on a clean clone, commit
-fcd2dcd) on the schematic netlists (transistors with junction areas and estimated wire
-loads). Nothing is drawn or extracted yet. Rows that are not met stand in signoff/pending.
+64aac47; the run of fcd2dcd gave the same figures) on the schematic netlists (transistors
+with junction areas and estimated wire loads). Nothing is drawn or extracted yet. Rows that are not met stand in signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -66,8 +66,11 @@ holds it at fast only. At the slow corner the OTA1 common-mode loop in phase 2 d
 from it. The QFG switch on-resistance at the slow corner is 2.57, 3.50 and 6.64 kohm at
 0.10, 0.55 and 1.00 V (qfg_line).
 
-The reverse supply order (`make supply-order`) has not been run on this netlist. On the
-first netlists it woke in 36.5 us at slow and 43.4 us at fast.
+With VDD ramped before VDDH (`make supply-order`, signoff sim wakeup with vdd_first=1 on
+commit 64aac47, schematic) the modulator woke in 27.7 us at slow and 35.9 us at fast, the
+same as in the normal order, with the open gates 81.5 and 84.7 mV beyond their rails in the
+off direction (gate_rest stays missed, as in the normal order). The first netlists woke in
+36.5 and 43.4 us.
 
 ## Blocks
 
@@ -135,18 +138,17 @@ to 9.3 s a cycle at tt but stopped at slow or let an integrator jump, so the 10 
 met yet. The solver still stops in some records ("Timestep too small", doc/failures/solver-stalls.md):
 in CI two of the three fast records stopped, and the conversion row stands in signoff/pending.
 
-The whole `.ci/run` on a clean clone of commit fcd2dcd (8 cores) took 49 min 41 s of wall
-time and 369 min of CPU, of which `signoff run` spent 2979 s in its spec check. It ended in
-SIGNOFF FAIL only because of the two ota2 margins at tt, which the next commit lists as
-pending; every other failure of that run was already on the pending list. `.ci/run` has not
-yet been run on that next commit. CPU of each conversion record in that run (ngspice rusage),
-all eight cores busy:
+The whole `.ci/run` on a clean clone of commit 64aac47 (8 cores) took 46 min 20 s of wall
+time and 344 min of CPU, of which `signoff run` spent 2779 s in its spec check, and ended in
+SIGNOFF OPEN: every item that failed is on the pending list, and conversion_tt is met. The
+run before it, of commit fcd2dcd, took 49 min 41 s and 369 min of CPU. Analysis time of each
+conversion record in the run of 64aac47 (ngspice "Total analysis time"), all eight cores busy:
 
 | record | tt | slow | fast |
 |---|---|---|---|
-| -0.6 V | 1513 s | 1582 s | stopped at 771.5 us after 1076 s |
-| 0.05 V | 1573 s | 1738 s | stopped at 22.0 us after 27 s |
-| 0.6 V | 1500 s | 1657 s | 1466 s |
+| -0.6 V | 1413 s | 1528 s | stopped at 771.5 us after 1026 s |
+| 0.05 V | 1478 s | 1609 s | stopped at 22.0 us after 18 s |
+| 0.6 V | 1443 s | 1526 s | 1390 s |
 
 The trim searches, wakeup, power, qfg_line, pd_current and the loop benches ran after the
 conversion records and set the rest of the wall time.
