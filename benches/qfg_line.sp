@@ -66,7 +66,7 @@ RPD pd_source pd 1k
 * through the gap after phase 1d
 VQ q 0 0
 VTRIM trim 0 0
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdh timer latch_reset vdd vddh 0 clockgen
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset vdd vddh 0 clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd 0 bias
 XINT vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim trim trim trim trim
 + out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q q pdh pdhb pd vdd vddh 0 integrator1

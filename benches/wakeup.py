@@ -24,6 +24,21 @@ def half_cycle_samples(times, values, period, start):
     return moments, [interpolate(times, values, at) for at in moments]
 
 
+def rest_toward_on(rests, vdd):
+    """How far the worst open gate rests toward on: above vss for NMOS, below vdd for PMOS."""
+    if not rests:
+        raise MeasureError("no gate was read at rest")
+    toward_on = []
+    for kind, level in rests:
+        if kind == "n":
+            toward_on.append(level)
+        elif kind == "p":
+            toward_on.append(vdd - level)
+        else:
+            raise MeasureError(f"gate kind {kind!r} is neither n nor p")
+    return max(toward_on)
+
+
 def main(folder):
     vdd, vddh, period, release = need(read_info(folder / "wakeup_info.txt"),
                                       "vdd", "vddh", "period", "pd_release")
@@ -66,13 +81,14 @@ def main(folder):
     # QFG gates at rest, from two cycles after pd release, where each switch is open:
     # the input switch in phase 2, the DAC switch in phase 1
     begin = release + REST_CYCLES * period
-    worst = 0.0
+    rests = []
     for index in range(REST_WINDOW):
         phase2 = (int(begin / period) + 1 + index) * period
         phase1 = phase2 + period / 2
-        for gate, at, rail in (("xint1.xsinp.gn", phase2, 0.0), ("xint1.xsinp.gp", phase2, vdd),
-                               ("xint1.xsrpp.gn", phase1, 0.0), ("xint1.xsrpp.gp", phase1, vdd)):
-            worst = max(worst, abs(interpolate(times, wave(f"v(xdut.{gate})"), at) - rail))
+        for gate, at, kind in (("xint1.xsinp.gn", phase2, "n"), ("xint1.xsinp.gp", phase2, "p"),
+                               ("xint1.xsrpp.gn", phase1, "n"), ("xint1.xsrpp.gp", phase1, "p")):
+            rests.append((kind, interpolate(times, wave(f"v(xdut.{gate})"), at)))
+    worst = rest_toward_on(rests, vdd)
     print(f"gate_rest_mv = {worst * 1e3:.3f}")
 
 

@@ -1,4 +1,4 @@
-.subckt clockgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdhsense timer latch_reset
+.subckt clockgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset
 + vdd vddh vss
 
 * POWER-DOWN COMPLEMENT
@@ -17,32 +17,40 @@ XP4 clk_int clk_int_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204
 
 * PRESET TIMER
 * pd holds the timer capacitor at VDD. Once pd falls, the bias unit on the timer port
-* discharges it, and only after the bias lines have come up, so hold falls about 15 us
-* after pd and the presets let go at their operating charge. pd also holds the receiver,
-* because the capacitor lags VDD as the supply ramps. The precharge device is hv because
-* its gate sits low under a high channel for the whole of power-down.
+* discharges it, and only after the bias lines have come up. The release flip-flop reads
+* the capacitor itself at each falling clock edge, so the presets let go at a clock edge and
+* no slow ramp reaches a chain of gates. The precharge device is hv because its gate sits
+* low under a high channel for the whole of power-down.
 XP5 timer pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC1 timer vss cap_cmim w=20u l=20u ; 0.6 pF against the 20 nA unit
-XN5 timer_low timer vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; small gate, held high through power-down
-XN6 timer_low pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP6 timer_stack pd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP7 timer_low timer timer_stack vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak, limits the crowbar current of the slow ramp
+XC1 timer vss cap_cmim w=20u l=20u ; 0.6 pF against the 20 nA unit, about 15 us to the switching level
 
-* Three more gains square up the slow edge before it reaches the regenerative level
-* shifter, where a slow input stalled the solver at the slow corner.
-XN7 timer_high timer_low vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP8 timer_high timer_low vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN8 hold_b timer_high vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP9 hold_b timer_high vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN9 hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP10 hold hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
+* RELEASE FLIP-FLOP
+* waiting follows the timer capacitor at falling clock edges only, half a period before the
+* enable flip-flop can start phase 1. The master latch holds through power-down, where the
+* clock is gated low, so pd sets it directly; the slave is open then and follows.
+XN84 timer clk_int release_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP82 timer clk_int_b release_master vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN85 release_master_q release_master vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP92 release_master pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP84 release_master_q release_master vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN87 release_master_fb release_master_q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP85 release_master_fb release_master_q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN88 release_master_fb clk_int_b release_master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP86 release_master_fb clk_int release_master vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN89 release_master_q clk_int_b release_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP87 release_master_q clk_int release_slave vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN90 waiting release_slave vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP89 waiting release_slave vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN92 waiting_b waiting vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP90 waiting_b waiting vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN93 waiting_b clk_int release_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP91 waiting_b clk_int_b release_slave vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * LEVEL SHIFTER
 * Pull-downs see only VDD on their gates, so the cross-coupled loads are long and narrow.
 * With VDD off neither pull-down can act, so the shift_a side is a full inverter of
 * shift_b and the two capacitors tip the latch into the power-down state as VDDH ramps.
-XN10 shift_a hold vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XN11 shift_b hold_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN10 shift_a waiting vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN11 shift_b waiting_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XN12 shift_a shift_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP11 shift_a shift_b vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP12 shift_b shift_a vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -59,26 +67,11 @@ XP15 pdhb_pre shift_a vddh vddh sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.2
 XN16 pdhb pdhb_pre vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP16 pdhb pdhb_pre vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* WAKE-UP SENSE
-* ready rises only once pd is low, pdhb is up and the far end of pdh has fallen
-* to about the hv threshold. The wide hv NMOS against the weak PMOS puts the
-* crossover near that threshold, and the hv pass device passes nothing until pdhb is high.
-XN17 ready pdhsense vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN18 ready pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP17 ready_pass pd vdd vdd sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XN19 ready_pass pdhb ready vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XN20 ready_b ready ready_stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XN21 ready_stack pd_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP18 ready_b ready vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP19 ready_b pd_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XN22 ready_sync ready_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP20 ready_sync ready_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * ENABLE FLIP-FLOP
-* ready is taken on the rising clock edge, so the first phase 1 is always whole.
+* waiting_b is taken on the rising clock edge, so the first phase 1 is always whole.
 * pd clears both latches asynchronously.
-XN23 ready_sync clk_int_b master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XP21 ready_sync clk_int master vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XN23 waiting_b clk_int_b master vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XP21 waiting_b clk_int master vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN24 master_q master vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN25 master_q pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP22 master_stack pd vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -110,16 +103,17 @@ XN36 p1_request p1_request_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p
 XP34 p1_request p1_request_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PHASE 1 OUTPUTS
+* pd clears the flip-flop, which holds every request idle and so every phase low in
+* power-down. The series devices on pd only stack the off devices there, which halves the
+* leakage of these wide outputs at the fast corner.
 * p1 is one gate from p1_request_b and p1b two, so p1 is sized slower to make
 * the pair cross near mid-supply. The delayed pair is built the same way.
 XN37 p1 p1_request_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XN38 p1 pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP35 p1_stack3 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XP36 p1 p1_request_b p1_stack3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP35 p1_stack3 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XN39 p1b p1_request p1_stack4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN40 p1_stack4 pd_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XP37 p1b p1_request vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XP38 p1b pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PHASE 1 DELAY
 * p1_lag falls at once when the phase starts and climbs through the weak PMOS
@@ -134,13 +128,11 @@ XP41 p1_delay_b p1_delay vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 
 * PHASE 1D OUTPUTS
 XN44 p1d p1_delay_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XN45 p1d pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP42 p1_stack6 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XP43 p1d p1_delay_b p1_stack6 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP42 p1_stack6 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XN46 p1db p1_delay p1_stack7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XN47 p1_stack7 pd_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XP44 p1db p1_delay vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP45 p1db pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PHASE 1 GAP
 * p1_gap climbs through the weak PMOS once the delayed phase has ended, and
@@ -168,13 +160,11 @@ XP53 p2_request p2_request_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p 
 
 * PHASE 2 OUTPUTS
 XN56 p2 p2_request_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XN57 p2 pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP54 p2_stack3 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XP55 p2 p2_request_b p2_stack3 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP54 p2_stack3 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XN58 p2b p2_request p2_stack4 vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XN59 p2_stack4 pd_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XP56 p2b p2_request vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XP57 p2b pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PHASE 2 DELAY
 XN60 p2_lag p2_request vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -187,13 +177,11 @@ XP60 p2_delay_b p2_delay vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0
 
 * PHASE 2D OUTPUTS
 XN63 p2d p2_delay_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XN64 p2d pd vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP61 p2_stack6 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XP62 p2d p2_delay_b p2_stack6 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XP61 p2_stack6 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XN65 p2db p2_delay p2_stack7 vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XN66 p2_stack7 pd_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XP63 p2db p2_delay vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XP64 p2db pd_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PHASE 2 GAP
 XN67 p2_gap p2_delay vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -205,8 +193,8 @@ XN69 p2_idle p2_busy vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.05
 XP67 p2_idle p2_busy vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * FIRST PHASE
-* started is set by the first phase 1 and cleared by pd. ready rises at any time after pd,
-* and close to a falling clock edge it can pass both halves of the flip-flop while clk_int
+* started is set by the first phase 1 and cleared by pd. waiting falls just after a
+* falling clock edge, where it can pass both halves of the enable flip-flop while clk_int
 * lags clk_int_b, so without this latch a wake-up could begin with a phase 2.
 XN70 started_b p1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN71 started_b started vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -254,9 +242,12 @@ XH5 master vss cap_cmim w=2.6u l=2.6u
 XH6 master_q vss cap_cmim w=2.6u l=2.6u
 XH7 slave vss cap_cmim w=2.6u l=2.6u
 XH8 enable vss cap_cmim w=2.6u l=2.6u
-XH9 ready_sync vss cap_cmim w=2.6u l=2.6u
 XH10 started vss cap_cmim w=2.6u l=2.6u
 XH11 started_b vss cap_cmim w=2.6u l=2.6u
+XH12 release_master vss cap_cmim w=2.6u l=2.6u
+XH13 release_master_q vss cap_cmim w=2.6u l=2.6u
+XH14 release_slave vss cap_cmim w=2.6u l=2.6u
+XH15 waiting vss cap_cmim w=2.6u l=2.6u
 
 * WIRE LOADS
 XW1 clk vss cparasitic c=2f
@@ -273,11 +264,6 @@ XW11 fresh vss cparasitic c=2f
 XW12 fresh_b vss cparasitic c=2f
 XW13 fresh_b_stack vss cparasitic c=1f
 XW14 fresh_stack vss cparasitic c=1f
-XW15 hold vss cparasitic c=1f
-XW16 timer_stack vss cparasitic c=1f
-XW17 timer_low vss cparasitic c=1f
-XW18 timer_high vss cparasitic c=1f
-XW19 hold_b vss cparasitic c=1f
 XW20 latch_reset_b vss cparasitic c=2f
 XW21 latch_reset_b_stack vss cparasitic c=1f
 XW22 latch_reset_stack vss cparasitic c=1f
@@ -295,10 +281,10 @@ XW33 p1_request vss cparasitic c=1f
 XW34 p1_request_b vss cparasitic c=1f
 XW35 p1_stack1 vss cparasitic c=1f
 XW36 p1_stack2 vss cparasitic c=1f
-XW37 p1_stack3 vss cparasitic c=1f
-XW38 p1_stack4 vss cparasitic c=1f
-XW39 p1_stack6 vss cparasitic c=1f
 XW40 p1_stack7 vss cparasitic c=1f
+XW39 p1_stack6 vss cparasitic c=1f
+XW38 p1_stack4 vss cparasitic c=1f
+XW37 p1_stack3 vss cparasitic c=1f
 XW41 p2_busy vss cparasitic c=1f
 XW42 p2_delay vss cparasitic c=1f
 XW43 p2_delay_b vss cparasitic c=1f
@@ -309,18 +295,13 @@ XW47 p2_request vss cparasitic c=1f
 XW48 p2_request_b vss cparasitic c=1f
 XW49 p2_stack1 vss cparasitic c=1f
 XW50 p2_stack2 vss cparasitic c=1f
-XW51 p2_stack3 vss cparasitic c=1f
-XW52 p2_stack4 vss cparasitic c=1f
-XW53 p2_stack6 vss cparasitic c=1f
 XW54 p2_stack7 vss cparasitic c=1f
+XW53 p2_stack6 vss cparasitic c=1f
+XW52 p2_stack4 vss cparasitic c=1f
+XW51 p2_stack3 vss cparasitic c=1f
 XW55 pd_b vss cparasitic c=2f
 XW56 pdh_pre vss cparasitic c=1f
 XW57 pdhb_pre vss cparasitic c=1f
-XW58 ready vss cparasitic c=1f
-XW59 ready_b vss cparasitic c=1f
-XW60 ready_pass vss cparasitic c=1f
-XW61 ready_stack vss cparasitic c=1f
-XW62 ready_sync vss cparasitic c=1f
 XW63 shift_a vss cparasitic c=1f
 XW64 shift_b vss cparasitic c=1f
 XW65 slave vss cparasitic c=2f
@@ -328,4 +309,6 @@ XW66 slave_fb vss cparasitic c=2f
 XW67 p2_stack5 vss cparasitic c=1f
 XW68 started_b_stack vss cparasitic c=1f
 XW69 started_stack vss cparasitic c=1f
+XW70 release_master_fb vss cparasitic c=2f
+XW73 waiting_b vss cparasitic c=2f
 .ends clockgen

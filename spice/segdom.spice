@@ -2,8 +2,7 @@
 + trim0 trim1 trim2 trim3 trim4 dout
 
 * CLOCKS AND BIAS
-* pdhsense is the same net as pdh here; in layout it is the far end of the pdh wire
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdh timer latch_reset vdd vddh vss clockgen
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset vdd vddh vss clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd vss bias
 
 * LOOP

@@ -1,6 +1,6 @@
 import unittest
 
-from benches.wakeup import half_cycle_samples
+from benches.wakeup import half_cycle_samples, rest_toward_on
 from measure import MeasureError
 from measure.settle import latest, settle_time
 
@@ -35,6 +35,29 @@ class HalfCycleSamples(unittest.TestCase):
         moments, samples = half_cycle_samples(times, current, PERIOD, 5.0)
         with self.assertRaises(MeasureError):
             settle_time(moments, samples, 20e-9, 2e-9, 5.0)
+
+
+class RestTowardOn(unittest.TestCase):
+    def test_gates_beyond_their_off_rails_read_negative(self):
+        rests = [("n", -0.085), ("p", 1.2 + 0.090)]
+        self.assertAlmostEqual(rest_toward_on(rests, 1.2), -0.085)
+
+    def test_nmos_gate_above_vss_is_toward_on(self):
+        self.assertAlmostEqual(rest_toward_on([("n", 0.030), ("p", 1.25)], 1.2), 0.030)
+
+    def test_pmos_gate_below_vdd_is_toward_on(self):
+        self.assertAlmostEqual(rest_toward_on([("n", -0.02), ("p", 1.16)], 1.2), 0.040)
+
+    def test_worst_is_found_in_either_order(self):
+        rests = [("n", 0.010), ("p", 1.2 - 0.049)]
+        self.assertAlmostEqual(rest_toward_on(rests, 1.2), 0.049)
+        self.assertAlmostEqual(rest_toward_on(list(reversed(rests)), 1.2), 0.049)
+
+    def test_no_gate_or_unknown_kind_fails(self):
+        with self.assertRaises(MeasureError):
+            rest_toward_on([], 1.2)
+        with self.assertRaises(MeasureError):
+            rest_toward_on([("x", 0.0)], 1.2)
 
 
 if __name__ == "__main__":

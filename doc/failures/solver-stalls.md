@@ -165,3 +165,35 @@ netlist two fast records stopped with "Timestep too small" on vcm: 0.05 V at 22.
 pdh falls, and -0.6 V at 771.5 us. The conversion row stays pending for them. The stops are
 not yet understood; a stop at the pdh edge at slow went away when the timer receiver was
 squared up (run kS), so the pdh edge at fast is the first place to look.
+
+## Fourth round: the wake-up edge
+
+The two fast records of the CI run of 64aac47 that stopped did so at the pdh edge
+(0.05 V, 22.0 us) and late in the record (-0.6 V, 771.5 us). The first stop came back at
+once with signoff sim conversion --corner fast --at vin_dc=0.05 --at cycles=1, in 20 s.
+Its last accepted step was 25 ns long, taken while the timer receiver chain was crossing
+(timer_high from 1.15 to 1.03 V in one step), and the next step failed at every size.
+
+Runs of the conversion deck outside signoff, 17 running cycles from 46 us with a 0.6 V
+input, each once, netlist as committed at b2b6c1d unless named. "Same" means the same bits
+and both integrator outputs within 0.12 mV of the reference at every phase 2.
+
+| run | change | tt | slow | fast |
+|---|---|---|---|---|
+| ref | project options, TMAX 50 ns | reference | reference | reference |
+| cur | conversion options (reltol 3e-4, chgtol 1e-15, KLU) | same | same | same |
+| cg | pd-forced phase outputs removed from clockgen | same | same | stopped at 22.04 us, the timer edge |
+| rs | cg with rshunt = 1e12 | a phase 2 at the timer edge, before the first phase 1 | | same |
+| rs100 | rs with TMAX 100 ns | same | | a decision flipped in cycle 14 |
+| sy | presets released by a flip-flop on the falling clock edge, fed by the receiver chain | same | same | same |
+| sy100 | sy with TMAX 100 ns | same | same | a phase 2 at 22.02 us, where the receiver chain crossed |
+| sy2 | the flip-flop reads the timer capacitor itself, no receiver chain | same | same | same |
+| sy2t100 | sy2 with TMAX 100 ns | x1 jumped by 0.63 V in cycle 6 | same | same |
+
+In rs and sy100 the enable and started latches flipped together in one step where a
+self-timed edge (the receiver chain or pdh) fell inside a long step; nothing in the
+circuit drives them there. The fix is in the circuit: no self-timed edge may fall between
+clock edges. The release flip-flop now samples the timer capacitor at each falling clock
+edge, so pdh lets go at a clock edge, where the PULSE breakpoint of the clock makes the
+solver take short steps, and the chain of gates that squared up the slow ramp is gone.
+TMAX stays at 50 ns.
