@@ -6,7 +6,8 @@ CONFIG = signoff/segdom.toml
 # twenty times longer.
 LONG = build/segdom-long.toml
 
-.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order
+.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order layout lvs-schematic \
+	layout-picture
 
 # TESTS AND SIGN-OFF
 test: unit signoff
@@ -14,8 +15,11 @@ test: unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+# signoff builds nothing, so the drawn core and its checked schematic come first; both
+# configurations run even when the first fails
+signoff: layout
+	status=0; for config in $(CONFIG) signoff/integrator1.toml; do \
+		$(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # MAIN JOB
 conversion:
@@ -37,3 +41,27 @@ trim-samples: $(LONG)
 supply-order:
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner slow --at vdd_first=1
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner fast --at vdd_first=1
+
+# LAYOUT
+# The drawn core and the schematic that LVS reads, which is the core with its children less
+# the estimated wire loads that the extraction replaces.
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_SPICE = spice/integrator1_core.spice spice/ota1.spice spice/qfg_switch.spice \
+	spice/trim_array.spice spice/topswitch.spice spice/pdswitch.spice
+
+# the GDS is always drawn afresh, so a patched script can never leave an older one behind
+layout: lvs-schematic
+	mkdir -p build/gds && rm -f build/gds/integrator1_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) GDS=build/gds/integrator1_core.gds $(KLAYOUT) -zz -r layout/integrator1.py
+	test -s build/gds/integrator1_core.gds
+
+lvs-schematic: build/lvs/integrator1_core.spice
+
+build/lvs/integrator1_core.spice: $(CORE_SPICE)
+	mkdir -p build/lvs
+	cat $(CORE_SPICE) | grep -v -i ' cparasitic ' > $@
+
+# picture for the documentation, drawn from the current GDS
+layout-picture: layout
+	GDS=build/gds/integrator1_core.gds PNG=doc/integrator1_layout.png $(KLAYOUT) -zz -r layout/render.py

@@ -25,7 +25,7 @@ def main(folder):
     for moment in moments[:LEVELS]:
         at = lambda name: interpolate(times, wave(name), moment)
         applied.append(at("vinp") - at("vinn"))
-        held.append((at("xint.botp") - at("xint.topp")) - (at("xint.botn") - at("xint.topn")))
+        held.append((at("xint.xcore.botp") - at("xint.xcore.topp")) - (at("xint.xcore.botn") - at("xint.xcore.topn")))
     _, _, worst = line_fit(applied, held)
     print(f"max_error_uv = {worst * 1e6:.3f}")
 

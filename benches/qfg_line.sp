@@ -90,12 +90,22 @@ RRL3 rb3 rc3 100k
 
 .include spice/integrator1.spice
 
+* BLOCKS AROUND THE CORE
+* A configuration that lists these as cells supplies its own copies in their place.
+.include spice/clockgen.spice
+.include spice/bias.spice
+.include spice/cmfb.spice
+.include spice/qfg_driver.spice
+.include spice/qfg_switch.spice
+.include spice/dacgate.spice
+.include spice/inverter.spice
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p1d) v(p2) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
+save v(p1d) v(p2) v(vinp) v(vinn) v(xint.xcore.botp) v(xint.xcore.topp) v(xint.xcore.botn) v(xint.xcore.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
 tran 10n 185u 0 50n uic
 echo "vdd $&vdd" > qfg_line_info.txt
-wrdata qfg_line_waves.txt v(p1d) v(p2) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
+wrdata qfg_line_waves.txt v(p1d) v(p2) v(vinp) v(vinn) v(xint.xcore.botp) v(xint.xcore.topp) v(xint.xcore.botn) v(xint.xcore.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
 .endc
 .end

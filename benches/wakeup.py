@@ -49,7 +49,7 @@ def main(folder):
     print(f"wake-up set by {last}")
 
     # summing-node common mode once a cycle, in the middle of phase 2
-    moments, first = half_cycle_samples(times, mean("v(xdut.xint1.sump)", "v(xdut.xint1.sumn)"), period, release)
+    moments, first = half_cycle_samples(times, mean("v(xdut.xint1.xcore.sump)", "v(xdut.xint1.xcore.sumn)"), period, release)
     _, second = half_cycle_samples(times, mean("v(xdut.xint2.sump)", "v(xdut.xint2.sumn)"), period, release)
     for at, one, two in list(zip(moments, first, second))[::2]:
         print(f"at {at * 1e6:8.3f} us the summing nodes sit at {one:.4f} V and {two:.4f} V")
@@ -70,8 +70,8 @@ def main(folder):
     for index in range(REST_WINDOW):
         phase2 = (int(begin / period) + 1 + index) * period
         phase1 = phase2 + period / 2
-        for gate, at, rail in (("xint1.xsinp.gn", phase2, 0.0), ("xint1.xsinp.gp", phase2, vdd),
-                               ("xint1.xsrpp.gn", phase1, 0.0), ("xint1.xsrpp.gp", phase1, vdd)):
+        for gate, at, rail in (("xint1.xcore.xsinp_gn", phase2, 0.0), ("xint1.xcore.xsinp_gp", phase2, vdd),
+                               ("xint1.xcore.xsrpp_gn", phase1, 0.0), ("xint1.xcore.xsrpp_gp", phase1, vdd)):
             worst = max(worst, abs(interpolate(times, wave(f"v(xdut.{gate})"), at) - rail))
     print(f"gate_rest_mv = {worst * 1e3:.3f}")
 

@@ -19,10 +19,26 @@ XMCOFF vbcn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=
 
 * INPUT STAGE
 XMT tail ibias vdd vdd sg13_lv_pmos w=7u l=1u ng=14 as=2.38p ad=2.38p ps=23.52u pd=23.52u
-XM1P o1p inp tail tail sg13_lv_pmos w=10u l=2.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XM1N o1n inn tail tail sg13_lv_pmos w=10u l=2.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XM3P o1p x vss vss sg13_lv_nmos w=3.5u l=2u ng=7 as=1.19p ad=1.19p ps=11.76u pd=11.76u
-XM3N o1n x vss vss sg13_lv_nmos w=3.5u l=2u ng=7 as=1.19p ad=1.19p ps=11.76u pd=11.76u
+* input pair as two 5 um units a side, drawn common-centroid
+XM1P0 o1p inp tail tail sg13_lv_pmos w=5u l=2.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1P1 o1p inp tail tail sg13_lv_pmos w=5u l=2.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1N0 o1n inn tail tail sg13_lv_pmos w=5u l=2.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XM1N1 o1n inn tail tail sg13_lv_pmos w=5u l=2.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* loads as seven 0.5 um units a side, drawn interdigitated
+XM3P0 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P1 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P2 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P3 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P4 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P5 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3P6 o1p x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N0 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N1 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N2 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N3 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N4 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N5 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3N6 o1n x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMO1P o1p pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMO1N o1n pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

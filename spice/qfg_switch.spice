@@ -1,4 +1,4 @@
-.subckt qfg_switch a b hn hp pdh pdhb vdd vss
+.subckt qfg_switch a b hn hp pdh pdb vdd vss
 
 * SIGNAL DEVICES
 * 1 um wide is under 5 kohm at every corner, which settles 200 fF in a nanosecond; wider only adds gate load on VDDH
@@ -16,10 +16,10 @@ XDN vss vss gn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u
 XDP vdd vdd gp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POWER-DOWN REFRESH
-* The PMOS side is refreshed by a PMOS on pdhb because an NMOS from vdd would turn on
+* The PMOS side is refreshed by a PMOS on pdb because an NMOS from vdd would turn on
 * once the gate swings below vss (-0.84 V at the fast corner).
 XRN gn pdh vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRP gp pdhb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRP gp pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 XWN gn vss cparasitic c=0.8f

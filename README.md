@@ -21,7 +21,9 @@ inverters on VDDH, so the switch conducts from 0 V to VDD without a clock double
 
 Figures from `signoff run signoff/segdom.toml` in CI (`.ci/run` on a clean clone, commit
 64aac47; the run of fcd2dcd gave the same figures) on the schematic netlists (transistors
-with junction areas and estimated wire loads). Nothing is drawn or extracted yet. Rows that are not met stand in signoff/pending.
+with junction areas and estimated wire loads), except where the source says extracted: the
+first-integrator core is drawn (doc/integrator1_layout.md). Rows that are not met stand in
+signoff/pending.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -32,7 +34,7 @@ with junction areas and estimated wire loads). Nothing is drawn or extracted yet
 | ota1_cm_phase_margin | at least 45 deg | 96.3 | not read | 80.3 | schematic, ota1_loop |
 | ota2_dm_phase_margin | at least 60 deg | not read | 109.9 | 71.1 | schematic, ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | not read | 107.5 | 84.8 | schematic, ota2_loop |
-| sampling_linearity | at most 100 uV | | 310.2 | | schematic, qfg_line |
+| sampling_linearity | at most 100 uV | | 21.3 | | extracted core, qfg_line (signoff/integrator1.toml); 310.2 on the schematic |
 | wakeup | at most 100 us | 34.5 | 27.7 | 35.9 | schematic, wakeup |
 | wakeup_stretch | at most 40 us (stretch) | 34.5 | 27.7 | 35.9 | schematic, wakeup |
 | offset_trimmed, 10 mismatch samples | within ±1 mV | 0.389 (worst) | | | schematic, trim |
@@ -76,7 +78,7 @@ off direction (gate_rest stays missed, as in the normal order). The first netlis
 
 | block | file | role |
 |---|---|---|
-| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdhb refresh |
+| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdb refresh |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
 | clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer for pdh, pdhsense, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
@@ -85,6 +87,7 @@ off direction (gate_rest stays missed, as in the normal order). The first netlis
 | comparator | spice/comparator.spice | SC level shifter, dynamic latch, SR latch |
 | bias | spice/bias.spice | pd-gated mirrors from the bench current, cmbias replica, timer current |
 | topswitch, pdswitch, dacgate, inverter | spice/ | small switches and gates |
+| integrator1_core | spice/integrator1_core.spice, layout/integrator1.py | drawn core of the first integrator: OTA1, its QFG switches, Cs1, Ci1, trim arrays, top-plate switches and presets |
 | integrator1, integrator2, segdom | spice/ | parents, included by the benches |
 
 The top cell segdom has the ports vdd, vddh, vss, clk, pd, vinp, vinn, vrefp, vrefn, vcm,
@@ -111,7 +114,9 @@ part of the project. Only a run whose last line reads SIGNOFF PASS is signed off
 | command | what it does |
 |---|---|
 | `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 28 min of CPU a run, the three in parallel |
-| `make test` | the unit tests of the measurements, then `signoff run signoff/segdom.toml` |
+| `make test` | the unit tests of the measurements, `make layout`, then `signoff run` on signoff/segdom.toml and signoff/integrator1.toml |
+| `make layout` | draws build/gds/integrator1_core.gds and writes the schematic that LVS reads; signoff builds neither |
+| `make layout-picture` | redraws doc/integrator1_layout.png from the GDS |
 | `make conversion-corners`, `make trim-samples`, `make supply-order` | longer runs outside CI |
 
 `.ci/run` installs what these need and runs `make test`. `make trim-samples` uses

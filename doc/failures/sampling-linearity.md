@@ -17,3 +17,18 @@ confirmed by a run that separates the NMOS and PMOS shares.
 Next: a short bench of one switch and Cs1 that prints the injected charge of each device
 against the input, then a PMOS to NMOS width ratio that makes the two shares cancel over
 full scale.
+
+## On the drawn core
+
+Attempt 2: the first extracted core (capacitance only), whose p and n halves were wired
+differently (topn to botn 58 fF against topp to botp 10 fF), read 225.1 uV
+(signoff sim signoff/integrator1.toml qfg_line --corner slow).
+
+Attempt 3: the same circuit with the two halves wired alike, the QFG coupling capacitors in
+their own rows and the summing-node presets moved out of the QFG rows, read 21.2 uV
+(signoff run signoff/integrator1.toml, spec at slow), which meets the row. With the top
+row of ring dummies tied to vss as well, the final layout reads 21.3 uV in the same run. The gain of the
+held voltage is 1.0013. Which of the changes moved the figure was not separated by a run.
+With the halves wired alike, both bottom plates carry about 160 fF of wiring, against the
+6 fF of the schematic estimate, so the QFG injection divides alike on both sides and
+cancels in the differential voltage. That is the likely reason, not confirmed.
