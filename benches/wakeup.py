@@ -5,11 +5,12 @@ from pathlib import Path
 from measure import MeasureError
 from measure.edges import crossings
 from measure.readers import column, interpolate, need, read_info, read_table
-from measure.settle import latest, settle_time, settle_time_relative
+from measure.settle import latest, settle_time, settle_time_to_final
 
 VCM = 0.55
 CM_BAND = 10e-3
-BIAS_BAND = 0.10
+# 10% of a weak-inversion current is n kT/q ln 1.1, about 3 mV at 0 C
+BIAS_BAND = 3e-3
 REST_CYCLES = 2
 REST_WINDOW = 4
 
@@ -47,15 +48,15 @@ def main(folder):
     wave = lambda name: column(table, name)
     mean = lambda a, b: [(x + y) / 2 for x, y in zip(wave(a), wave(b))]
 
-    # common modes and bias currents, once in each phase
+    # common modes and bias lines, once in each phase
     settled = {}
     for label, (plus, minus) in (("ota1_cm", ("v(xdut.out1p)", "v(xdut.out1n)")),
                                  ("ota2_cm", ("v(xdut.out2p)", "v(xdut.out2n)"))):
         moments, samples = half_cycle_samples(times, mean(plus, minus), period, release)
         settled[label] = settle_time(moments, samples, VCM, CM_BAND, release)
-    for label, name in (("ota1_bias", "tail1"), ("ota2_bias", "tail2")):
-        moments, samples = half_cycle_samples(times, [abs(value) for value in wave(name)], period, release)
-        settled[label] = settle_time_relative(moments, samples, BIAS_BAND, release, 2 * period)
+    for label, name in (("ota1_bias", "v(xdut.ib1)"), ("ota2_bias", "v(xdut.ib2)")):
+        moments, samples = half_cycle_samples(times, wave(name), period, release)
+        settled[label] = settle_time_to_final(moments, samples, BIAS_BAND, release, 2 * period)
     last, wakeup = latest(settled)
     for label, value in settled.items():
         print(f"{label}_settle_us = {value * 1e6:.3f}")
@@ -64,7 +65,7 @@ def main(folder):
     print(f"wake-up set by {last}")
 
     # summing-node common mode once a cycle, in the middle of phase 2
-    moments, first = half_cycle_samples(times, mean("v(xdut.xint1.sump)", "v(xdut.xint1.sumn)"), period, release)
+    moments, first = half_cycle_samples(times, mean("v(xdut.xint1.xcore.sump)", "v(xdut.xint1.xcore.sumn)"), period, release)
     _, second = half_cycle_samples(times, mean("v(xdut.xint2.sump)", "v(xdut.xint2.sumn)"), period, release)
     for at, one, two in list(zip(moments, first, second))[::2]:
         print(f"at {at * 1e6:8.3f} us the summing nodes sit at {one:.4f} V and {two:.4f} V")
@@ -85,8 +86,8 @@ def main(folder):
     for index in range(REST_WINDOW):
         phase2 = (int(begin / period) + 1 + index) * period
         phase1 = phase2 + period / 2
-        for gate, at, kind in (("xint1.xsinp.gn", phase2, "n"), ("xint1.xsinp.gp", phase2, "p"),
-                               ("xint1.xsrpp.gn", phase1, "n"), ("xint1.xsrpp.gp", phase1, "p")):
+        for gate, at, kind in (("xint1.xcore.xsinp_gn", phase2, "n"), ("xint1.xcore.xsinp_gp", phase2, "p"),
+                               ("xint1.xcore.xsrpp_gn", phase1, "n"), ("xint1.xcore.xsrpp_gp", phase1, "p")):
             rests.append((kind, interpolate(times, wave(f"v(xdut.{gate})"), at)))
     worst = rest_toward_on(rests, vdd)
     print(f"gate_rest_mv = {worst * 1e3:.3f}")

@@ -10,9 +10,9 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 
 * START CHARGE
 .ic v(xdut.out1p)={start_level} v(xdut.out1n)={start_level} v(xdut.out2p)={start_level}
-+ v(xdut.out2n)={start_level} v(xdut.xint1.topp)={start_level} v(xdut.xint1.topn)={start_level}
-+ v(xdut.xint1.botp)={start_level} v(xdut.xint1.botn)={start_level}
-+ v(xdut.xint1.sump)={start_level} v(xdut.xint1.sumn)={start_level}
++ v(xdut.out2n)={start_level} v(xdut.xint1.xcore.topp)={start_level} v(xdut.xint1.xcore.topn)={start_level}
++ v(xdut.xint1.xcore.botp)={start_level} v(xdut.xint1.xcore.botn)={start_level}
++ v(xdut.xint1.xcore.sump)={start_level} v(xdut.xint1.xcore.sumn)={start_level}
 + v(xdut.xint1.cmctl)={start_level} v(xdut.xint2.topp)={start_level}
 + v(xdut.xint2.topn)={start_level} v(xdut.xint2.b21p)={start_level}
 + v(xdut.xint2.b22p)={start_level} v(xdut.xint2.b21n)={start_level}
@@ -22,12 +22,12 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 + v(xdut.xint1.xcmfb.bp)={start_level} v(xdut.xint1.xcmfb.bn)={start_level}
 + v(xdut.xint2.xcmfb.tp)={start_level} v(xdut.xint2.xcmfb.tn)={start_level}
 + v(xdut.xint2.xcmfb.bp)={start_level} v(xdut.xint2.xcmfb.bn)={start_level}
-+ v(xdut.xint1.xsinp.gn)={start_level} v(xdut.xint1.xsinp.gp)={start_level}
-+ v(xdut.xint1.xsinn.gn)={start_level} v(xdut.xint1.xsinn.gp)={start_level}
-+ v(xdut.xint1.xsrpp.gn)={start_level} v(xdut.xint1.xsrpp.gp)={start_level}
-+ v(xdut.xint1.xsrnn.gn)={start_level} v(xdut.xint1.xsrnn.gp)={start_level}
-+ v(xdut.xint1.xsrnp.gn)={start_level} v(xdut.xint1.xsrnp.gp)={start_level}
-+ v(xdut.xint1.xsrpn.gn)={start_level} v(xdut.xint1.xsrpn.gp)={start_level}
++ v(xdut.xint1.xcore.xsinp_gn)={start_level} v(xdut.xint1.xcore.xsinp_gp)={start_level}
++ v(xdut.xint1.xcore.xsinn_gn)={start_level} v(xdut.xint1.xcore.xsinn_gp)={start_level}
++ v(xdut.xint1.xcore.xsrpp_gn)={start_level} v(xdut.xint1.xcore.xsrpp_gp)={start_level}
++ v(xdut.xint1.xcore.xsrnn_gn)={start_level} v(xdut.xint1.xcore.xsrnn_gp)={start_level}
++ v(xdut.xint1.xcore.xsrnp_gn)={start_level} v(xdut.xint1.xcore.xsrnp_gp)={start_level}
++ v(xdut.xint1.xcore.xsrpn_gn)={start_level} v(xdut.xint1.xcore.xsrpn_gp)={start_level}
 + v(xdut.xint2.xs21p.gn)={start_level} v(xdut.xint2.xs21p.gp)={start_level}
 + v(xdut.xint2.xs22p.gn)={start_level} v(xdut.xint2.xs22p.gp)={start_level}
 + v(xdut.xint2.xs21n.gn)={start_level} v(xdut.xint2.xs21n.gp)={start_level}
@@ -49,21 +49,19 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
-+ @n.xdut.xint1.xota.xmt.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xmt.nsg13_lv_pmos[ids]
++ v(xdut.xint1.xcore.sump) v(xdut.xint1.xcore.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
++ v(xdut.ib1) v(xdut.ib2)
 + v(xdut.pdh) v(xdut.p1) v(xdut.p2)
-+ v(xdut.xint1.xsinp.gn) v(xdut.xint1.xsinp.gp) v(xdut.xint1.xsrpp.gn) v(xdut.xint1.xsrpp.gp)
++ v(xdut.xint1.xcore.xsinp_gn) v(xdut.xint1.xcore.xsinp_gp) v(xdut.xint1.xcore.xsrpp_gn) v(xdut.xint1.xcore.xsrpp_gp)
 if $&start_vdd > 0.5
   tran 50n $&stop 0 50n
 else
   tran 50n $&stop 0 50n uic
 end
 echo "vdd $&vdd vddh $&vddh period $&period pd_release $&pd_release" > wakeup_info.txt
-let tail1 = @n.xdut.xint1.xota.xmt.nsg13_lv_pmos[ids]
-let tail2 = @n.xdut.xint2.xota.xmt.nsg13_lv_pmos[ids]
 wrdata wakeup_waves.txt v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-+ v(xdut.xint1.sump) v(xdut.xint1.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) tail1 tail2
++ v(xdut.xint1.xcore.sump) v(xdut.xint1.xcore.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.ib1) v(xdut.ib2)
 + v(xdut.pdh) v(xdut.p1) v(xdut.p2)
-+ v(xdut.xint1.xsinp.gn) v(xdut.xint1.xsinp.gp) v(xdut.xint1.xsrpp.gn) v(xdut.xint1.xsrpp.gp)
++ v(xdut.xint1.xcore.xsinp_gn) v(xdut.xint1.xcore.xsinp_gp) v(xdut.xint1.xcore.xsrpp_gn) v(xdut.xint1.xcore.xsrpp_gp)
 .endc
 .end

@@ -20,18 +20,15 @@ def settle_time(times, values, target, tolerance, start):
     return max(0.0, crossing - start)
 
 
-def settle_time_relative(times, values, fraction, start, final_span):
-    """Time after start from which the waveform stays within fraction of its final value.
+def settle_time_to_final(times, values, tolerance, start, final_span):
+    """Time after start from which the waveform stays within tolerance of its final value.
 
     The final value is the mean over the last final_span seconds.
     """
     if not times or times[-1] - final_span < start:
         raise MeasureError("waveform too short for its final value")
     tail = [value for time, value in zip(times, values) if time >= times[-1] - final_span]
-    final = sum(tail) / len(tail)
-    if final == 0:
-        raise MeasureError("final value is zero")
-    return settle_time(times, values, final, abs(final) * fraction, start)
+    return settle_time(times, values, sum(tail) / len(tail), tolerance, start)
 
 
 def latest(times_by_name):

@@ -2,7 +2,7 @@ import math
 import unittest
 
 from measure import MeasureError
-from measure.settle import latest, settle_time, settle_time_relative
+from measure.settle import settle_time_to_final, latest, settle_time
 
 
 def exponential(target, step, tau, start, stop=200e-6, points=4001):
@@ -26,15 +26,29 @@ class Settle(unittest.TestCase):
         with self.assertRaises(MeasureError):
             settle_time(times, values, 0.55, 0.01, 0.0)
 
-    def test_relative(self):
-        times, values = exponential(40e-9, -40e-9, 5e-6, 2e-6)
-        self.assertAlmostEqual(settle_time_relative(times, values, 0.1, 2e-6, 20e-6), 5e-6 * math.log(10), delta=0.2e-6)
 
     def test_latest_in_both_orders(self):
         self.assertEqual(latest({"cm1": 30e-6, "cm2": 45e-6}), ("cm2", 45e-6))
         self.assertEqual(latest({"cm2": 45e-6, "cm1": 30e-6}), ("cm2", 45e-6))
         with self.assertRaises(MeasureError):
             latest({})
+
+
+class SettleToFinal(unittest.TestCase):
+    def test_falling_bias_line_settles_where_it_enters_the_band(self):
+        times = [float(t) for t in range(0, 41)]
+        values = [1.2 if t < 10 else max(0.6, 1.2 - 0.06 * (t - 10)) for t in times]
+        # reaches 0.603 V at t = 19.95, inside 3 mV of 0.6 V from there
+        self.assertAlmostEqual(settle_time_to_final(times, values, 3e-3, 5.0, 10.0), 14.95, places=6)
+
+    def test_rising_line_is_read_the_same_way(self):
+        times = [float(t) for t in range(0, 41)]
+        values = [0.0 if t < 10 else min(0.6, 0.06 * (t - 10)) for t in times]
+        self.assertAlmostEqual(settle_time_to_final(times, values, 3e-3, 5.0, 10.0), 14.95, places=6)
+
+    def test_record_shorter_than_its_final_span_fails(self):
+        with self.assertRaises(MeasureError):
+            settle_time_to_final([0.0, 1.0], [0.0, 1.0], 1e-3, 0.5, 2.0)
 
 
 if __name__ == "__main__":
