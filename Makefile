@@ -6,7 +6,7 @@ CONFIG = signoff/segdom.toml
 # twenty times longer.
 LONG = build/segdom-long.toml
 
-.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order layout lvs-schematic \
+.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order layout lvs-schematic extraction \
 	layout-picture
 
 # TESTS AND SIGN-OFF
@@ -17,13 +17,13 @@ unit:
 
 # signoff builds nothing, so the drawn core and its checked schematic come first. The
 # drawn core's configuration runs beside the main one, and its report follows.
-signoff: layout
+signoff: extraction
 	status=0; $(SIGNOFF) run signoff/integrator1.toml > build/integrator1.log 2>&1 & core=$$!; \
 		$(SIGNOFF) run $(CONFIG) || status=1; wait $$core || status=1; \
 		cat build/integrator1.log; exit $$status
 
 # MAIN JOB
-conversion:
+conversion: extraction
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 # OUTSIDE CI
@@ -31,15 +31,15 @@ $(LONG): $(CONFIG)
 	mkdir -p build
 	{ echo 'patience = 20'; cat $(CONFIG); } > $@
 
-conversion-corners:
+conversion-corners: extraction
 	-$(SIGNOFF) sim $(CONFIG) conversion --corner slow
 	-$(SIGNOFF) sim $(CONFIG) conversion --corner fast
 
-trim-samples: $(LONG)
+trim-samples: $(LONG) extraction
 	$(SIGNOFF) sim $(LONG) trim --corner tt --samples 10
 
 # wake-up with VDD ramped before VDDH, at slow and fast; a missed row does not stop the second
-supply-order:
+supply-order: extraction
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner slow --at vdd_first=1
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner fast --at vdd_first=1
 
@@ -62,6 +62,14 @@ lvs-schematic: build/lvs/integrator1_core.spice
 build/lvs/integrator1_core.spice: $(CORE_SPICE)
 	mkdir -p build/lvs
 	cat $(CORE_SPICE) | grep -v -i ' cparasitic ' > $@
+
+# Magic's extraction of the drawn core, then its exact reduction (shorted dummies dropped,
+# fingers joined) that the whole-modulator benches of signoff/segdom.toml simulate;
+# signoff/integrator1.toml judges the core on Magic's netlist itself
+extraction: layout
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1_core
+	$(PYTHON) layout/reduce_extraction.py build/extracted/integrator1_core.spice \
+		build/extracted/integrator1_core.reduced.spice
 
 # picture for the documentation, drawn from the current GDS
 layout-picture: layout
