@@ -80,6 +80,19 @@ XRSN botn vref 0 rppd w=1u l=13u
 * trim arrays at code 0
 XTRP sump vcmi low low low low low trimlo trimhi p1 p1 p2 p2 vdd 0 trim_array
 XTRN sumn vcmi high low low low low trimlo trimhi p1 p1 p2 p2 vdd 0 trim_array
+* summing-node capacitors
+XCGP0 sump 0 cap_cmim w=5.72u l=5.72u
+XCGP1 sump 0 cap_cmim w=5.72u l=5.72u
+XCGP2 sump 0 cap_cmim w=5.72u l=5.72u
+XCGP3 sump 0 cap_cmim w=5.72u l=5.72u
+XCGP4 sump 0 cap_cmim w=5.72u l=5.72u
+XCGP5 sump 0 cap_cmim w=5.72u l=5.72u
+XCGN0 sumn 0 cap_cmim w=5.72u l=5.72u
+XCGN1 sumn 0 cap_cmim w=5.72u l=5.72u
+XCGN2 sumn 0 cap_cmim w=5.72u l=5.72u
+XCGN3 sumn 0 cap_cmim w=5.72u l=5.72u
+XCGN4 sumn 0 cap_cmim w=5.72u l=5.72u
+XCGN5 sumn 0 cap_cmim w=5.72u l=5.72u
 * SECOND-INTEGRATOR LOAD
 * Cs21 and Cs22 hang on each output in phase 1, their tops on vcmi; an lv transmission
 * gate on the phase stands for their sampling switch

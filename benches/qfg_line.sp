@@ -61,23 +61,55 @@ RCLK clk_source clk 1k
 VPD pd_source 0 pwl(0 0 2u 0 4u {vdd} 6u {vdd} 6.01u 0)
 RPD pd_source pd 1k
 
+* DAC BITS
+* The bits of an ideal first-order loop on this staircase, decided on the integrator state
+* before each phase 2. They keep OTA1 within about 0.2 V of vcm and put both DAC levels
+* against inputs across the range, down to steps of 0.8 V on a bottom plate. q changes in
+* the middle of phase 1, where phase 2d is low.
+VQ q_source 0 pwl(
++ 0 0
++ 50.78125u 0 50.78625u {vdd}
++ 58.59375u {vdd} 58.59875u 0
++ 89.84375u 0 89.84875u {vdd}
++ 97.65625u {vdd} 97.66125u 0
++ 105.46875u 0 105.47375u {vdd}
++ 113.28125u {vdd} 113.28625u 0
++ 121.09375u 0 121.09875u {vdd}
++ 128.90625u {vdd} 128.91125u 0
++ 136.71875u 0 136.72375u {vdd}
++ 152.34375u {vdd} 152.34875u 0
++ 160.15625u 0 160.16125u {vdd})
+RQ q_source q 1k
+VQB qb_source 0 pwl(
++ 0 0 2u 0 4u {vdd}
++ 50.78125u {vdd} 50.78625u 0
++ 58.59375u 0 58.59875u {vdd}
++ 89.84375u {vdd} 89.84875u 0
++ 97.65625u 0 97.66125u {vdd}
++ 105.46875u {vdd} 105.47375u 0
++ 113.28125u 0 113.28625u {vdd}
++ 121.09375u {vdd} 121.09875u 0
++ 128.90625u 0 128.91125u {vdd}
++ 136.71875u {vdd} 136.72375u 0
++ 152.34375u 0 152.34875u {vdd}
++ 160.15625u {vdd} 160.16125u 0)
+RQB qb_source qb 1k
+
 * FIRST INTEGRATOR
-* q and qb held low keep every DAC switch open, so each bottom plate holds its sample
-* through the gap after phase 1d
-VQ q 0 0
 VTRIM trim 0 0
 XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pdh timer latch_reset vdd vddh 0 clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd 0 bias
 XINT vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim trim trim trim trim
-+ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q q pdh pdhb pd vdd vddh 0 integrator1
++ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh 0 integrator1
 CIB2 ib2 0 1p
 
 * ON-RESISTANCE
 * three more switches on phase 1d, each passing about 1 uA into 100 kohm at 0.10, 0.55 and 1.00 V
 XDRR p1d hnr hpr vdd vddh 0 qfg_driver
-XSR1 ra1 rb1 hnr hpr pdh pdhb vdd 0 qfg_switch
-XSR2 ra2 rb2 hnr hpr pdh pdhb vdd 0 qfg_switch
-XSR3 ra3 rb3 hnr hpr pdh pdhb vdd 0 qfg_switch
+XPDB pd pdb vdd 0 inverter
+XSR1 ra1 rb1 hnr hpr pdh pdb vdd 0 qfg_switch
+XSR2 ra2 rb2 hnr hpr pdh pdb vdd 0 qfg_switch
+XSR3 ra3 rb3 hnr hpr pdh pdb vdd 0 qfg_switch
 VRA1 ra1 0 0.10
 VRA2 ra2 0 0.55
 VRA3 ra3 0 1.00
@@ -93,9 +125,9 @@ RRL3 rb3 rc3 100k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p1d) v(p2) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
-tran 10n 185u 0 50n uic
+save v(p1) v(p1d) v(p2) v(p2d) v(q) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(out1p) v(out1n) v(xint.sump) v(xint.sumn) v(xint.hnin) v(xint.hpin) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
+tran 10n 186u 0 50n uic
 echo "vdd $&vdd" > qfg_line_info.txt
-wrdata qfg_line_waves.txt v(p1d) v(p2) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
+wrdata qfg_line_waves.txt v(p1) v(p1d) v(p2) v(p2d) v(q) v(vinp) v(vinn) v(xint.botp) v(xint.topp) v(xint.botn) v(xint.topn) v(out1p) v(out1n) v(xint.sump) v(xint.sumn) v(xint.hnin) v(xint.hpin) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
 .endc
 .end

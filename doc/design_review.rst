@@ -123,18 +123,18 @@ is built but not yet met is on the pending list with its figure.
    * - N2
      - qfg_line reads the sample after the bottom-plate switch has injected into the floating plate.
      - serious
-     - open
-     - sampling_linearity stays pending
+     - qfg_line reads between the phase 1 and phase 1d falling edges: 0.060 uV at slow (doc/failures/sampling-linearity.md). It also prints the linearity of the charge delivered into Ci1 each cycle, with both DAC pairs driven by the bits of a first-order loop.
+     - sampling_linearity at slow, stays pending for extraction; delivered_linearity at tt, slow and fast
    * - N3
      - The PMOS refresh device of the QFG switch sees 4.4 V across its oxide at tt.
      - serious
-     - open
-     - not yet covered
+     - Its gate is on pdb, a VDD-level complement of pd made in each integrator. Coupling ratio near 0.6 with a 2.5 um PMOS; 2.333 V at fast on the worst hv device of the first integrator (doc/failures/refresh-oxide.md).
+     - hv_oxide at tt, slow and fast
    * - N4
      - The OTA1 summing nodes go below vss at the start of phase 2 with a 0.6 V input.
      - serious
-     - open
-     - conversion at ±0.6 V at every corner reads the total error only
+     - 300 fF from each summing node to vss: lowest node 0.0456 V at slow for a 0.8 V bottom-plate step (four attempts in doc/failures/summing-node-dip.md).
+     - summing_min and delivered_linearity at tt, slow and fast
    * - N5
      - OTA1 output devices leave saturation at full swing at slow.
      - serious at slow
@@ -148,8 +148,8 @@ is built but not yet met is on the pending list with its figure.
    * - N7
      - The OTA1 common-mode loop at slow is conditionally stable.
      - serious
-     - open
-     - ota1_cm_phase_margin stays pending
+     - Nothing changed in the OTA. With the summing-node capacitors of N4 the loop bench reads 75.4, 78.0 and 65.9 degrees at slow, tt and fast, with no dip past -180 (doc/failures/ota1-cm-loop.md); the cause of the change was not traced.
+     - ota1_cm_phase_margin at tt, slow and fast
    * - N8
      - Power-down current at fast is 101 nA, mostly gate tunnelling in clockgen.
      - serious
@@ -183,10 +183,10 @@ is built but not yet met is on the pending list with its figure.
    * - V4
      - Sampling linearity read between the switch openings no longer sees signal-dependent charge loss.
      - serious
-     - open
-     - not yet covered
+     - Project rows on the delivered charge (at most 100 uV) and the summing-node minimum (at least 0.02 V) at every corner.
+     - delivered_linearity and summing_min from qfg_line
    * - V5
      - The oxide rule allowed VDDH on every hv device, above the 3.3 V rating.
      - moderate
-     - open
-     - not yet covered
+     - Every hv device of the first integrator stays within 3.3 V; the qfg_driver devices, the exception, use rated lengths. clockgen's XN19 holds VDDH on its gate (doc/failures/clockgen-oxide.md).
+     - hv_oxide and hv_oxide_clockgen at tt, slow and fast

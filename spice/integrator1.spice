@@ -1,5 +1,5 @@
 .subckt integrator1 vinp vinn vrefp vrefn vcm vcmi trimlo trimhi tsign tmag0 tmag1 tmag2 tmag3
-+ outp outn cmbias ibias p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pdhb pd vdd vddh vss
++ outp outn cmbias ibias p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh vss
 
 * AMPLIFIER
 * sump sits on the inverting input and carries the vinp charge, so outp rises with vinp
@@ -52,22 +52,43 @@ XCIn13 sumn outn cap_cmim w=5.72u l=5.72u
 XCIn14 sumn outn cap_cmim w=5.72u l=5.72u
 XCIn15 sumn outn cap_cmim w=5.72u l=5.72u
 
+* SUMMING-NODE CAPACITORS
+* The bottom-plate step at each phase-2 start reaches the summing nodes before OTA1 can
+* answer. 300 fF on each node keep it above vss for a 0.8 V step at every corner, where the
+* off NMOS on it would leak signal charge. The two sides step a nanosecond apart, so
+* capacitors between the nodes would not serve. They raise the OTA1 noise gain from about
+* 5.4 to 6.9.
+XCGP0 sump vss cap_cmim w=5.72u l=5.72u
+XCGP1 sump vss cap_cmim w=5.72u l=5.72u
+XCGP2 sump vss cap_cmim w=5.72u l=5.72u
+XCGP3 sump vss cap_cmim w=5.72u l=5.72u
+XCGP4 sump vss cap_cmim w=5.72u l=5.72u
+XCGP5 sump vss cap_cmim w=5.72u l=5.72u
+XCGN0 sumn vss cap_cmim w=5.72u l=5.72u
+XCGN1 sumn vss cap_cmim w=5.72u l=5.72u
+XCGN2 sumn vss cap_cmim w=5.72u l=5.72u
+XCGN3 sumn vss cap_cmim w=5.72u l=5.72u
+XCGN4 sumn vss cap_cmim w=5.72u l=5.72u
+XCGN5 sumn vss cap_cmim w=5.72u l=5.72u
+
 * TOP-PLATE SWITCHES
 XTOPP topp sump vcmi p1 p2 vss topswitch
 XTOPN topn sumn vcmi p1 p2 vss topswitch
 
 * BOTTOM-PLATE SWITCHES
+* VDD-level complement of pd for the PMOS gate refresh
+XPDB pd pdb vdd vss inverter
 * input on phase 1d; q = 1 puts vrefp on the p side and vrefn on the n side in phase 2d
 XDRIN p1d hnin hpin vdd vddh vss qfg_driver
-XSINP vinp botp hnin hpin pdh pdhb vdd vss qfg_switch
-XSINN vinn botn hnin hpin pdh pdhb vdd vss qfg_switch
+XSINP vinp botp hnin hpin pdh pdb vdd vss qfg_switch
+XSINN vinn botn hnin hpin pdh pdb vdd vss qfg_switch
 XGATE p2d q qb dacq dacqb vdd vss dacgate
 XDRQ dacq hnq hpq vdd vddh vss qfg_driver
 XDRQB dacqb hnqb hpqb vdd vddh vss qfg_driver
-XSRPP vrefp botp hnq hpq pdh pdhb vdd vss qfg_switch
-XSRNN vrefn botn hnq hpq pdh pdhb vdd vss qfg_switch
-XSRNP vrefn botp hnqb hpqb pdh pdhb vdd vss qfg_switch
-XSRPN vrefp botn hnqb hpqb pdh pdhb vdd vss qfg_switch
+XSRPP vrefp botp hnq hpq pdh pdb vdd vss qfg_switch
+XSRNN vrefn botn hnq hpq pdh pdb vdd vss qfg_switch
+XSRNP vrefn botp hnqb hpqb pdh pdb vdd vss qfg_switch
+XSRPN vrefp botn hnqb hpqb pdh pdb vdd vss qfg_switch
 
 * TRIM
 * Sign and magnitude: both arrays switch the selected units, and only the array that the
@@ -99,4 +120,5 @@ XWhpqb hpqb vss cparasitic c=4f
 XWL0 dacq vss cparasitic c=0.3f
 XWL1 dacqb vss cparasitic c=0.3f
 XWL2 tsignb vss cparasitic c=0.3f
+XWpdb pdb vss cparasitic c=2f
 .ends integrator1

@@ -1,14 +1,17 @@
-.subckt qfg_switch a b hn hp pdh pdhb vdd vss
+.subckt qfg_switch a b hn hp pdh pdb vdd vss
 
 * SIGNAL DEVICES
-* 1 um wide is under 5 kohm at every corner, which settles 200 fF in a nanosecond; wider only adds gate load on VDDH
+* The PMOS alone carries the 1.00 V end, where its gate swing is smallest, so it is 2.5 um
+* wide to stay under 3.6 kohm at the slow corner; the NMOS carries the low end at 1 um.
 XMN a gn b vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP a gp b vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP a gp b vdd sg13_hv_pmos w=2.5u l=0.4u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * GATE COUPLING
-* 1.7 um square, about 4.6 fF, for a coupling ratio near 0.6 against gate, rest and refresh loads
-XCN gn hn cap_cmim w=1.7u l=1.7u
-XCP gp hp cap_cmim w=1.7u l=1.7u
+* 4.3 and 6.3 fF put each gate at about 0.6 of the VDDH step at mid-scale. The share moves
+* by about 0.03 either way over full scale, as each channel forms or not, and by about 0.03
+* with the capacitor corner (0.55 to 0.68 from fast to slow).
+XCN gn hn cap_cmim w=1.64u l=1.64u
+XCP gp hp cap_cmim w=1.99u l=1.99u
 
 * REST DEVICES
 * conduct only once a gate passes its off rail; minimum width keeps their load small
@@ -16,10 +19,12 @@ XDN vss vss gn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u
 XDP vdd vdd gp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POWER-DOWN REFRESH
-* The PMOS side is refreshed by a PMOS on pdhb because an NMOS from vdd would turn on
-* once the gate swings below vss (-0.84 V at the fast corner).
+* The PMOS side is refreshed by a PMOS because an NMOS from vdd would turn on once the
+* gate swings below vss. Its gate is on pdb, a VDD-level complement of pd, so that its oxide
+* sees vdd less the lowest gate swing rather than VDDH. With VDD unpowered pdb sits at 0 V
+* and the device holds the gate at the unpowered rail while VDDH ramps.
 XRN gn pdh vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XRP gp pdhb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XRP gp pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 XWN gn vss cparasitic c=0.8f

@@ -8,9 +8,9 @@ XBIAS ibias pd ib1 ib2 cmbias timer vdd vss bias
 
 * LOOP
 XINT1 vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim4 trim0 trim1 trim2 trim3
-+ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pdhb pd vdd vddh vss integrator1
++ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh vss integrator1
 XINT2 out1p out1n vrefp vrefn vcm vcmi out2p out2n cmbias ib2
-+ p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pdhb pd vdd vddh vss integrator2
++ p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh vss integrator2
 XCMP out2p out2n vcm vcmi p1 p1b p2 p2b q qb latch_reset vdd vss comparator
 XOUT qb dout vdd vss inverter
 
@@ -23,7 +23,7 @@ XWP2D p2d vss cparasitic c=15f
 XWP1B p1b vss cparasitic c=8f
 XWP2B p2b vss cparasitic c=8f
 XWPDH pdh vss cparasitic c=25f
-XWPDHB pdhb vss cparasitic c=25f
+XWPDHB pdhb vss cparasitic c=2f
 XWQ q vss cparasitic c=8f
 XWQB qb vss cparasitic c=8f
 XWO1P out1p vss cparasitic c=6f

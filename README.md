@@ -63,8 +63,7 @@ keeps the switch off, because the switch terminals move while the gate floats.
 The power-down current is 2.11 nA at tt (signoff sim pd_current at tt); the specification
 holds it at fast only. At the slow corner the OTA1 common-mode loop in phase 2 dips to about
 -185 degrees near 10 kHz with 16 dB of gain, and the loop bench refuses to read a margin
-from it. The QFG switch on-resistance at the slow corner is 2.57, 3.50 and 6.64 kohm at
-0.10, 0.55 and 1.00 V (qfg_line).
+from it.
 
 With VDD ramped before VDDH (`make supply-order`, signoff sim wakeup with vdd_first=1 on
 commit 64aac47, schematic) the modulator woke in 27.7 us at slow and 35.9 us at fast, the
@@ -72,11 +71,45 @@ same as in the normal order, with the open gates 81.5 and 84.7 mV beyond their r
 off direction (gate_rest stays missed, as in the normal order). The first netlists woke in
 36.5 and 43.4 us.
 
+### QFG switch revision
+
+The QFG switch now refreshes its PMOS gate from pdb, a VDD-level complement of pd, and each
+OTA1 summing node carries 300 fF to vss. The figures below come from `signoff sim
+signoff/segdom.toml BENCH --corner CORNER` on the schematic netlists of this revision, not
+yet from CI. delivered_linearity, summing_min, phase_gap, hv_oxide, hv_oxide_clockgen,
+gate_rest and trim_injection are the project's own rows.
+
+| row | limit | tt | slow | fast | bench |
+|---|---|---|---|---|---|
+| sampling_linearity | at most 100 uV (slow only) | 0.079 | 0.060 | 0.122 | qfg_line |
+| delivered_linearity | at most 100 uV | 19.131 | 17.482 | 58.079 | qfg_line |
+| summing_min | at least 0.02 V | 0.0546 | 0.0456 | 0.0648 | qfg_line |
+| phase_gap | at least 2 (slow only) | 1.770 | 2.390 | 1.417 | qfg_line |
+| hv_oxide | at most 3.3 V | 2.213 | 2.070 | 2.333 | hv_oxide |
+| hv_oxide_clockgen | at most 3.3 V | 3.300 | 3.000 | 3.600 | hv_oxide |
+| power | at most 5 uW (tt only) | 2.978 | | | power (VDD 2.403, VDDH 0.574) |
+| ota1_dm_phase_margin | at least 60 deg | 98.67 | 107.98 | 81.87 | ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 78.03 | 75.40 | 65.88 | ota1_loop |
+| wakeup | at most 100 us | 34.603 | | | wakeup |
+| gate_rest | at most 50 mV | 98.527 | | | wakeup |
+| trim_injection | at most 5 % | 0.029 | | | trim without mismatch |
+
+sampling_linearity is read between the top-plate and bottom-plate switch openings
+(doc/failures/sampling-linearity.md). hv_oxide_clockgen is missed at fast by clockgen's
+XN19, whose gate is on pdhb (doc/failures/clockgen-oxide.md). gate_rest stays missed in
+the off direction: the input switch's NMOS gate rests 98.5 mV below vss.
+
+| qfg_line figure | tt | slow | fast |
+|---|---|---|---|
+| on-resistance at 0.10, 0.55 and 1.00 V (kohm) | 2.492, 2.567, 2.781 | 2.685, 2.998, 3.569 | 2.476, 2.438, 2.440 |
+| phase 1d falling to input switch open (ns) | 2.390 | 2.983 | 2.176 |
+| phase 1d falling to phase 2 rising (ns) | 4.230 | 7.129 | 3.084 |
+
 ## Blocks
 
 | block | file | role |
 |---|---|---|
-| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdhb refresh |
+| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdb refresh |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
 | clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer for pdh, pdhsense, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |

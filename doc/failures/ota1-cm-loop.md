@@ -17,3 +17,13 @@ would put the crossover where the phase is -180.
 Next: give the replica path less weight (a smaller replica unit or a split of cmctl), so
 that the direct path dominates down to the lowest loop frequency, then run the three loop
 corners again.
+
+## With the summing-node capacitors
+
+With 300 fF from each OTA1 summing node to vss (summing-node-dip.md), nothing in ota1 or
+cmfb changed, the bench reads the phase-2 common-mode loop at slow at 45.5 dB and -124.8
+degrees at 10 kHz, -91.9 degrees at 100 kHz and crossover near 3 MHz. The common-mode
+margins are 75.4, 78.0 and 65.9 degrees at slow, tt and fast, and the differential margins
+108.0, 98.7 and 81.9 degrees (signoff sim ota1_loop at each corner, schematic). The row is
+met at every corner on these netlists. Why the summing-node capacitance moves the
+low-frequency common-mode loop this much was not traced.

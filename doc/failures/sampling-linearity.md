@@ -1,19 +1,33 @@
-# Sampled voltage on Cs1 is 341 uV from its best-fit line
+# Sampled voltage on Cs1 was 341 uV from its best-fit line
 
-qfg_line at the slow corner (ss, 1.08 V, 3.0 V, 0 C, schematic) reads a worst deviation of
-340.9 uV from the best-fit line over the 19-level staircase, against the specification's
-100 uV (signoff sim qfg_line --corner slow). The switch on-resistance is 2.57, 3.50 and
-6.66 kohm at 0.10, 0.55 and 1.00 V, close to the first QFG switch runs.
+qfg_line at the slow corner (ss, 1.08 V, 3.0 V, 0 C, schematic) first read a worst deviation
+of 340.9 uV from the best-fit line over the 19-level staircase, against the specification's
+100 uV (signoff sim qfg_line --corner slow). CI read 310.2 uV on the same netlists.
 
-Attempt 1: the design as first built (1 um hv NMOS and PMOS, 4.6 fF coupling
-capacitors, top-plate switch opening about 30 ns before the QFG switch).
+## Cause
 
-The likely cause is the charge that the QFG devices inject into the bottom plate when
-phase 1d falls. With the top plate already floating, the bottom node sees only Cs1 in
-series with the top-plate parasitics and its own wiring, about 15 to 20 fF, so a
-signal-dependent share of the channel charge moves the voltage across Cs1. Not yet
-confirmed by a run that separates the NMOS and PMOS shares.
+The bench read the held sample in the gap after phase 1d, after the bottom-plate switch had
+opened and injected its channel charge into a bottom plate whose top was already floating.
+With bottom-plate sampling the charge that phase 2 transfers is fixed when the top-plate
+switch opens, because the bottom plate stays on the input until phase 1d falls and phase 2
+overwrites it with the DAC level. The injected charge is never transferred, so the reading
+measured a step that the circuit does not use.
 
-Next: a short bench of one switch and Cs1 that prints the injected charge of each device
-against the input, then a PMOS to NMOS width ratio that makes the two shares cancel over
-full scale.
+## Attempts
+
+| attempt | change | figure at slow | run |
+|---|---|---|---|
+| 1 | design as first built, read in the gap after phase 1d | 340.9 uV (310.2 uV in CI) | signoff sim qfg_line --corner slow |
+| 2 | read between the phase 1 and phase 1d falling edges, QFG switch and benches of this revision | 0.06 uV | signoff sim qfg_line --corner slow |
+
+## Fix
+
+qfg_line now reads the voltage across Cs1 in the middle of the window between phase 1
+falling and phase 1d falling (1.5 ns at slow, 0.7 ns at fast). Read there, the figure sees
+the tracking of the QFG switch alone, so it is well under 1 uV and the bench lists it in
+as_printed.
+
+Because that window hides signal-dependent charge loss, the same run also prints the
+linearity of the charge delivered into Ci1 each cycle (delivered_linearity, 100 uV at every
+corner) and the lowest summing-node voltage (summing_min). Both are described in
+summing-node-dip.md.
