@@ -60,13 +60,13 @@ OTA1_PORTS = {"inp": "sumn", "inn": "sump", "outp": "outp", "outn": "outn", "cmc
 # SWITCH AND TRIM DEVICES
 QFG_SWITCH = {
     "MN": ("hvnmos", 1, 0.45, 1, "a", "gn", "b"),
-    "MP": ("hvpmos", 1, 0.4, 1, "a", "gp", "b"),
+    "MP": ("hvpmos", 2.5, 0.4, 1, "a", "gp", "b"),
     "DN": ("hvnmos", 0.3, 0.45, 1, "vss", "vss", "gn"),
     "DP": ("hvpmos", 0.3, 0.4, 1, "vdd", "vdd", "gp"),
     "RN": ("hvnmos", 0.3, 0.45, 1, "gn", "pdh", "vss"),
     "RP": ("hvpmos", 0.3, 0.4, 1, "gp", "pdb", "vdd"),
-    "CN": ("cmim", 1.7, 1.7, 1, "gn", "hn"),
-    "CP": ("cmim", 1.7, 1.7, 1, "gp", "hp"),
+    "CN": ("cmim", 1.64, 1.64, 1, "gn", "hn"),
+    "CP": ("cmim", 1.99, 1.99, 1, "gp", "hp"),
 }
 PDSWITCH = {"M1": ("hvnmos", 0.5, 0.45, 1, "a", "pdh", "b")}
 TOPSWITCH = {

@@ -46,26 +46,29 @@ XP90 waiting_b waiting vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.0
 XN93 waiting_b clk_int release_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP91 waiting_b clk_int_b release_slave vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * LEVEL SHIFTER
+* Every hv device from here to the pdh drivers sees VDDH across its oxide, which only the
+* VDDH level shifters and drivers may, so each has the rated length (0.6 um NMOS, 0.5 um
+* PMOS or longer).
 * Pull-downs see only VDD on their gates, so the cross-coupled loads are long and narrow.
 * With VDD off neither pull-down can act, so the shift_a side is a full inverter of
 * shift_b and the two capacitors tip the latch into the power-down state as VDDH ramps.
-XN10 shift_a waiting vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XN11 shift_b waiting_b vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XN12 shift_a shift_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XN10 shift_a waiting vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN11 shift_b waiting_b vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN12 shift_a shift_b vss vss sg13_hv_nmos w=0.4u l=0.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XP11 shift_a shift_b vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XP12 shift_b shift_a vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2 shift_b vddh cap_cmim w=2.53u l=2.53u
 XC3 shift_a vss cap_cmim w=2.53u l=2.53u
 
 * PDH DRIVERS
-XN13 pdh_pre shift_b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP13 pdh_pre shift_b vddh vddh sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN14 pdh pdh_pre vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP14 pdh pdh_pre vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN15 pdhb_pre shift_a vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XP15 pdhb_pre shift_a vddh vddh sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XN16 pdhb pdhb_pre vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XP16 pdhb pdhb_pre vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN13 pdh_pre shift_b vss vss sg13_hv_nmos w=0.4u l=0.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP13 pdh_pre shift_b vddh vddh sg13_hv_pmos w=0.75u l=0.5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XN14 pdh pdh_pre vss vss sg13_hv_nmos w=1.33u l=0.6u ng=1 as=0.4522p ad=0.4522p ps=3.34u pd=3.34u
+XP14 pdh pdh_pre vddh vddh sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XN15 pdhb_pre shift_a vss vss sg13_hv_nmos w=0.4u l=0.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XP15 pdhb_pre shift_a vddh vddh sg13_hv_pmos w=0.75u l=0.5u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u
+XN16 pdhb pdhb_pre vss vss sg13_hv_nmos w=1.33u l=0.6u ng=1 as=0.4522p ad=0.4522p ps=3.34u pd=3.34u
+XP16 pdhb pdhb_pre vddh vddh sg13_hv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * ENABLE FLIP-FLOP
 * waiting_b is taken on the rising clock edge, so the first phase 1 is always whole.
@@ -104,8 +107,8 @@ XP34 p1_request p1_request_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p 
 
 * PHASE 1 OUTPUTS
 * pd clears the flip-flop, which holds every request idle and so every phase low in
-* power-down. The series devices on pd only stack the off devices there, which halves the
-* leakage of these wide outputs at the fast corner.
+* power-down. The series devices on pd only stack the off devices there; without them these
+* wide outputs leaked 4.3 nA more in power-down at the fast corner.
 * p1 is one gate from p1_request_b and p1b two, so p1 is sized slower to make
 * the pair cross near mid-supply. The delayed pair is built the same way.
 XN37 p1 p1_request_b vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -281,10 +284,10 @@ XW33 p1_request vss cparasitic c=1f
 XW34 p1_request_b vss cparasitic c=1f
 XW35 p1_stack1 vss cparasitic c=1f
 XW36 p1_stack2 vss cparasitic c=1f
-XW40 p1_stack7 vss cparasitic c=1f
-XW39 p1_stack6 vss cparasitic c=1f
-XW38 p1_stack4 vss cparasitic c=1f
 XW37 p1_stack3 vss cparasitic c=1f
+XW38 p1_stack4 vss cparasitic c=1f
+XW39 p1_stack6 vss cparasitic c=1f
+XW40 p1_stack7 vss cparasitic c=1f
 XW41 p2_busy vss cparasitic c=1f
 XW42 p2_delay vss cparasitic c=1f
 XW43 p2_delay_b vss cparasitic c=1f
@@ -295,10 +298,10 @@ XW47 p2_request vss cparasitic c=1f
 XW48 p2_request_b vss cparasitic c=1f
 XW49 p2_stack1 vss cparasitic c=1f
 XW50 p2_stack2 vss cparasitic c=1f
-XW54 p2_stack7 vss cparasitic c=1f
-XW53 p2_stack6 vss cparasitic c=1f
-XW52 p2_stack4 vss cparasitic c=1f
 XW51 p2_stack3 vss cparasitic c=1f
+XW52 p2_stack4 vss cparasitic c=1f
+XW53 p2_stack6 vss cparasitic c=1f
+XW54 p2_stack7 vss cparasitic c=1f
 XW55 pd_b vss cparasitic c=2f
 XW56 pdh_pre vss cparasitic c=1f
 XW57 pdhb_pre vss cparasitic c=1f
