@@ -22,7 +22,7 @@ XP4 clk_int clk_int_b vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204
 * no slow ramp reaches a chain of gates. The precharge device is hv because its gate sits
 * low under a high channel for the whole of power-down.
 XP5 timer pd_b vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XC1 timer vss cap_cmim w=20u l=20u ; 0.6 pF against the 20 nA unit, about 15 us to the switching level
+XC1 timer vss cap_cmim w=17.2u l=17.2u ; 0.44 pF against the 20 nA unit, so the timer crosses about 11 us after pd, midway between two falling clock edges in the benches
 
 * RELEASE FLIP-FLOP
 * waiting follows the timer capacitor at falling clock edges only, half a period before the
