@@ -54,19 +54,29 @@ XRSN botn vref 0 rppd w=1u l=13u
 XCMP outp outn vcm vcmi p1 p1b p2 p2b qx qbx low vdd 0 comparator
 
 * OPERATING POINT
-* The summing nodes and cmctl have no path at DC, so they get one through 1 Gohm. Below
-* about 1 kHz that path shapes the common-mode loop, so the sweep starts at 10 kHz.
-RDCP sump vcmi 1e9
-RDCN sumn vcmi 1e9
+* The summing nodes and cmctl have no path at DC, so they get one through 1 Gohm, from
+* sources that close both loops at DC: the summing nodes follow the output difference
+* (against its target vod) and cmctl follows the output common mode. Without them the
+* amplifier is open at DC and the operating point falls back to a transient one. Below
+* about 1 kHz these paths shape the loops, so the sweeps start at 10 kHz.
+VOD vod 0 0
+BDMP dmp 0 v = v(vcmi) + (v(outp) - v(outn) - v(vod))/2
+BDMN dmn 0 v = v(vcmi) - (v(outp) - v(outn) - v(vod))/2
+RDCP sump dmp 1e9
+RDCN sumn dmn 1e9
 BCMDC cmdc 0 v = v(cmbias) + (v(outp) + v(outn))/2 - v(vcm)
 RCMDC cmdc cmctl_f 1e9
 .nodeset v(outp)=0.55 v(outn)=0.55 v(sump)=0.3 v(sumn)=0.3 v(sump_g)=0.3 v(sumn_g)=0.3
++ v(xota.o1p)=0.27 v(xota.o1n)=0.27 v(xota.zp)=0.27 v(xota.zn)=0.27 v(xota.x)=0.25
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-echo "outp $&v(outp) outn $&v(outn) sump $&v(sump) sumn $&v(sumn)" > loop_op.txt
+let tail = abs(@n.xota.xmt.nsg13_lv_pmos[ids])
+let stage2 = abs(@n.xota.xm8p.nsg13_lv_pmos[ids]) + abs(@n.xota.xm8n.nsg13_lv_pmos[ids])
+let supply = tail + stage2 + abs(@n.xota.xmb.nsg13_lv_pmos[ids]) + abs(@n.xota.xmr.nsg13_lv_pmos[ids])
+echo "outp $&v(outp) outn $&v(outn) sump $&v(sump) sumn $&v(sumn) tail $&tail supply $&supply" > loop_op.txt
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 ac dec 20 10k 100meg
@@ -97,5 +107,33 @@ let dm2_im = imag(ac3.dm)
 let cm2_re = real(cm)
 let cm2_im = imag(cm)
 wrdata loop_gains.txt hz dm1_re dm1_im dm2_re dm2_im cm1_re cm1_im cm2_re cm2_im
+
+* OPEN-LOOP GAIN OVER THE OUTPUT SWING
+* vod moves the DC point; the gain is read between the amplifier's own pins at 0.1 Hz,
+* below its dominant pole, whatever the 1 Gohm paths do there. Each point also records
+* how far every signal-path device is past its saturation voltage. DC needs no clock
+* phase, so this runs in phase 2 where the loops left it.
+alter @vdp[acmag] = 0.5
+alter @vdn[acmag] = 0.5
+alter @vci[acmag] = 0
+echo "target gain swing sat_mt sat_m1p sat_m1n sat_m3p sat_m3n sat_m6p sat_m6n sat_m8p sat_m8n" > loop_dc_gain.txt
+foreach target -0.68 -0.51 -0.34 -0.17 0 0.17 0.34 0.51 0.68
+  alter vod dc = $target
+  op
+  let swing = v(outp) - v(outn)
+  let sat_mt = @n.xota.xmt.nsg13_lv_pmos[vds] - @n.xota.xmt.nsg13_lv_pmos[vdss]
+  let sat_m1p = @n.xota.xm1p.nsg13_lv_pmos[vds] - @n.xota.xm1p.nsg13_lv_pmos[vdss]
+  let sat_m1n = @n.xota.xm1n.nsg13_lv_pmos[vds] - @n.xota.xm1n.nsg13_lv_pmos[vdss]
+  let sat_m3p = @n.xota.xm3p.nsg13_lv_nmos[vds] - @n.xota.xm3p.nsg13_lv_nmos[vdss]
+  let sat_m3n = @n.xota.xm3n.nsg13_lv_nmos[vds] - @n.xota.xm3n.nsg13_lv_nmos[vdss]
+  let sat_m6p = @n.xota.xm6p.nsg13_lv_nmos[vds] - @n.xota.xm6p.nsg13_lv_nmos[vdss]
+  let sat_m6n = @n.xota.xm6n.nsg13_lv_nmos[vds] - @n.xota.xm6n.nsg13_lv_nmos[vdss]
+  let sat_m8p = @n.xota.xm8p.nsg13_lv_pmos[vds] - @n.xota.xm8p.nsg13_lv_pmos[vdss]
+  let sat_m8n = @n.xota.xm8n.nsg13_lv_pmos[vds] - @n.xota.xm8n.nsg13_lv_pmos[vdss]
+  set point = "$&swing $&sat_mt $&sat_m1p $&sat_m1n $&sat_m3p $&sat_m3n $&sat_m6p $&sat_m6n $&sat_m8p $&sat_m8n"
+  ac lin 1 0.1 0.1
+  let gain = abs((v(outp) - v(outn))/(v(sump_g) - v(sumn_g)))
+  echo "$target $&gain $point" >> loop_dc_gain.txt
+end
 .endc
 .end

@@ -41,6 +41,8 @@ def main(folder):
     for label, name in (("ota1_bias", "tail1"), ("ota2_bias", "tail2")):
         moments, samples = half_cycle_samples(times, [abs(value) for value in wave(name)], period, release)
         settled[label] = settle_time_relative(moments, samples, BIAS_BAND, release, 2 * period)
+        final = [value for at, value in zip(moments, samples) if at >= moments[-1] - 2 * period]
+        print(f"{label[:4]}_tail_na = {sum(final) / len(final) * 1e9:.2f}")
     last, wakeup = latest(settled)
     for label, value in settled.items():
         print(f"{label}_settle_us = {value * 1e6:.3f}")

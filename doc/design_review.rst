@@ -138,18 +138,24 @@ is built but not yet met is on the pending list with its figure.
    * - N5
      - OTA1 output devices leave saturation at full swing at slow.
      - serious at slow
-     - open
-     - conversion at ±0.6 V at slow reads the total error only
+     - The output cascode is gone in both OTAs and OTA1's M6 is 1u/2u. OTA1 keeps 95.1, 91.8
+       and 41.3 mV past saturation over outputs at vcm ± 0.34 V (slow, tt, fast), with
+       62.0 dB of gain or more there at slow (doc/failures/ota-output-swing.md).
+     - ota1_loop prints dc_gain_db, dc_gain_min_db and sat_margin_mv at every corner; row ota1_saturation
    * - N6
      - Uncascoded bias mirrors deliver 1.47 times their design current.
      - minor
-     - open
-     - power at tt
+     - Cascoded mirrors on a stacked input diode, so every mirror drain sits at the diode
+       voltage. OTA1 tail 286, 281 and 295 nA at tt, slow and fast against 280 nA
+       (doc/failures/bias-mirror-current.md).
+     - power at tt; tail currents printed by ota1_loop, ota2_loop and wakeup
    * - N7
      - The OTA1 common-mode loop at slow is conditionally stable.
      - serious
-     - open
-     - ota1_cm_phase_margin stays pending
+     - cmctl reaches the outputs only through the first stage (a two-unit replica), and a
+       59 fF capacitor at cmctl in cmfb lowers the crossover. Both OTAs' loops keep their
+       phase monotonic above -180 degrees (doc/failures/ota1-cm-loop.md).
+     - ota1_loop and ota2_loop at every corner, which refuse a loop that reaches -180 degrees with gain above 1
    * - N8
      - Power-down current at fast is 101 nA, mostly gate tunnelling in clockgen.
      - serious
@@ -163,8 +169,9 @@ is built but not yet met is on the pending list with its figure.
    * - N10
      - The ota1_loop operating point came through ngspice's transient fallback.
      - minor
-     - open
-     - not yet covered
+     - The summing nodes' DC paths follow the output difference, so both loops are closed at
+       DC, with node sets on the amplifier's inner nodes (doc/failures/ota2-loop-operating-point.md).
+     - ota1_loop and ota2_loop at every corner, no transient fallback in their logs
    * - V1
      - Nine conversion records at 10 s a cycle put CI near an hour, and above 13.3 s a record passes the default 30-minute run limit.
      - serious

@@ -12,6 +12,8 @@ def phase_margin(freq, gain):
     below -160 degrees there is refused, because an inverted loop starts near +90 or 180.
     The phase is unwrapped from the lowest frequency, and the
     crossover is the first fall of |gain| through 1, interpolated in log frequency.
+    A loop whose phase reaches -180 degrees anywhere its gain is above 1 is refused as
+    conditionally stable, because a drop in gain there would make it oscillate.
     """
     if len(freq) != len(gain) or len(freq) < 3:
         raise MeasureError("a loop gain needs three or more frequencies, one gain each")
@@ -27,6 +29,10 @@ def phase_margin(freq, gain):
         step = math.degrees(cmath.phase(value)) - phase[-1]
         step -= 360 * round(step / 360)
         phase.append(phase[-1] + step)
+    for index, (value, angle) in enumerate(zip(magnitude, phase)):
+        if value > 1 and angle <= -180:
+            raise MeasureError(f"phase {angle:.1f} deg at {freq[index]:.4g} Hz with "
+                               f"{20 * math.log10(value):.1f} dB of gain: conditionally stable")
     for index in range(1, len(freq)):
         if magnitude[index] <= 1 < magnitude[index - 1]:
             low, high = math.log(magnitude[index - 1]), math.log(magnitude[index])

@@ -63,6 +63,19 @@ class PhaseMargin(unittest.TestCase):
         with self.assertRaises(MeasureError):
             phase_margin([1.0, 1.0, 2.0], [10, 5, 0.5])
 
+    def test_refuses_conditional_stability(self):
+        # three poles at 1 kHz and a zero pair at 100 kHz: the phase passes -180 degrees near
+        # 1.8 kHz with about 100 dB of gain, then climbs back before crossover near 10 MHz
+        loop = lambda s: 1e6 * (1 + s / (2 * math.pi * 1e5)) ** 2 / (1 + s / (2 * math.pi * 1e3)) ** 3
+        freq, gain = sweep(loop, start=10.0)
+        with self.assertRaises(MeasureError):
+            phase_margin(freq, gain)
+        # the same loop with one pole less never reaches -180 degrees and is read
+        loop = lambda s: 1e6 * (1 + s / (2 * math.pi * 1e5)) / (1 + s / (2 * math.pi * 1e3)) ** 2
+        freq, gain = sweep(loop, start=10.0)
+        margin, _, _ = phase_margin(freq, gain)
+        self.assertGreater(margin, 0)
+
     def test_worst_in_both_orders(self):
         self.assertEqual(worst({"phase1": 52.0, "phase2": 71.0}), ("phase1", 52.0))
         self.assertEqual(worst({"phase2": 71.0, "phase1": 52.0}), ("phase1", 52.0))

@@ -10,8 +10,14 @@ from benches.ota_loop import main
 from measure import MeasureError
 
 
-def write_case(folder, operating_point, cm_sign=1.0):
+def write_case(folder, operating_point, cm_sign=1.0, gain_points=None):
     (folder / "loop_op.txt").write_text(operating_point)
+    # gain 1000 at balance falling to 500 at the ends; m6p nears saturation at -0.68 V
+    lines = ["target gain swing sat_m6p sat_m8p"]
+    for target in gain_points or (-0.68, -0.34, 0.0, 0.34, 0.68):
+        gain = 1000 - 500 * (target / 0.68) ** 2
+        lines.append(f"{target} {gain} {target + 1e-4} {0.45 + 0.5 * target} {0.45 - 0.4 * target}")
+    (folder / "loop_dc_gain.txt").write_text("\n".join(lines) + "\n")
     lines = ["hz dm1_re dm1_im dm2_re dm2_im cm1_re cm1_im cm2_re cm2_im"]
     for index in range(200):
         f = 1e4 * 10 ** (index / 40)
@@ -32,7 +38,7 @@ def run(folder):
 
 
 class OtaLoop(unittest.TestCase):
-    GOOD = "outp 0.553 outn 0.554 sump 0.301 sumn 0.301"
+    GOOD = "outp 0.553 outn 0.554 sump 0.301 sumn 0.301 tail 2.8e-7 supply 8.8e-7"
 
     def test_worst_phase_is_reported(self):
         with tempfile.TemporaryDirectory() as name:
@@ -42,9 +48,26 @@ class OtaLoop(unittest.TestCase):
         self.assertAlmostEqual(float(figures["dm_phase2_margin_deg"]), 90.0, delta=0.5)
         self.assertAlmostEqual(float(figures["cm_phase_margin_deg"]), 90 - 360 * 3e6 * 20e-9, delta=0.5)
 
+    def test_gain_tail_and_saturation(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_case(Path(name), self.GOOD)
+            figures = run(Path(name))
+        self.assertAlmostEqual(float(figures["tail_na"]), 280.0, delta=0.01)
+        self.assertAlmostEqual(float(figures["supply_na"]), 880.0, delta=0.01)
+        self.assertAlmostEqual(float(figures["dc_gain_db"]), 60.0, delta=0.01)
+        self.assertAlmostEqual(float(figures["dc_gain_min_db"]), 20 * math.log10(500), delta=0.01)
+        self.assertAlmostEqual(float(figures["sat_margin_mv"]), 110.0, delta=0.01)
+
+    def test_short_gain_sweep_gives_no_gain_figure(self):
+        with tempfile.TemporaryDirectory() as name:
+            write_case(Path(name), self.GOOD, gain_points=(-0.34, 0.0, 0.34))
+            figures = run(Path(name))
+        self.assertNotIn("dc_gain_min_db", figures)
+        self.assertIn("dm_phase_margin_deg", figures)
+
     def test_operating_point_off_fails(self):
         with tempfile.TemporaryDirectory() as name:
-            write_case(Path(name), "outp 1.19 outn 1.19 sump 0.68 sumn 0.68")
+            write_case(Path(name), "outp 1.19 outn 1.19 sump 0.68 sumn 0.68 tail 2.8e-7 supply 8.8e-7")
             with self.assertRaises(MeasureError):
                 run(Path(name))
 

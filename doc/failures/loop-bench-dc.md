@@ -11,3 +11,8 @@ Fix: one circuit copy, phases changed with alterparam and reset so that each pha
 fresh operating point, 1 Gohm paths, a sweep from 10 kHz, and a post-processing check that
 refuses a loop gain unless the outputs sit within 50 mV of vcm and the summing nodes within
 20 mV of vcmi.
+
+Later the summing nodes' 1 Gohm paths were moved from vcmi to sources that follow the
+output difference, so the differential loop is closed at DC too, and node sets were added
+on the amplifier's inner nodes. That removed the transient fallback of the phase-2
+operating points (doc/failures/ota2-loop-operating-point.md).

@@ -45,3 +45,12 @@ from VDD, 0.63 nA from VDDH) and 2.11 nA at tt (signoff sim pd_current at each c
 schematic), and 51.31 nA at fast in the CI run of commit fcd2dcd. The row is still missed. No breakdown by block has been run on this
 netlist yet. The next step is that breakdown, then lv gates held high in power-down moved
 to hv devices or to gates held low.
+
+Attempt 4, in the netlist with the cascoded bias mirrors and the OTA output stages without
+cascodes (doc/failures/bias-mirror-current.md, doc/failures/ota-output-swing.md):
+pd_current reads 47.05 nA at fast (46.42 nA from VDD, 0.63 nA from VDDH; signoff sim
+pd_current --corner fast, schematic). The bias mirrors no longer hold vdd on their drains
+in power-down, since the cascodes take it with their gates near 0.3 V, and the OTA cascode
+bias with its pd pull-down is gone; we expect most of the drop from these, but no breakdown
+by block was run. The row is met on signoff sim, with 2.95 nA to spare;
+the CI run read 0.7 nA more than signoff sim on the previous netlist.
