@@ -5,8 +5,9 @@ CONFIG = signoff/segdom.toml
 # The ten trim searches outside CI use a copy of the configuration with every time-out
 # twenty times longer.
 LONG = build/segdom-long.toml
+CROSS = build/segdom-crossings.toml
 
-.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order layout lvs-schematic extraction \
+.PHONY: test unit signoff conversion conversion-corners trim-samples supply-order crossings layout lvs-schematic extraction \
 	layout-picture
 
 # TESTS AND SIGN-OFF
@@ -37,6 +38,15 @@ conversion-corners: extraction
 
 trim-samples: $(LONG) extraction
 	$(SIGNOFF) sim $(LONG) trim --corner tt --samples 10
+
+# each block's shortest bench at the crossings of process, supplies, temperature and passives
+$(CROSS): $(CONFIG) benches/crossing-corners.toml
+	mkdir -p build
+	cat $(CONFIG) benches/crossing-corners.toml > $@
+
+crossings: $(CROSS) extraction
+	-$(SIGNOFF) sim $(CROSS) ota1_loop ota2_loop qfg_line hv_oxide wakeup pd_current \
+		--corner ff_low,ss_bcs,ff_wcs --out build/signoff/crossings
 
 # wake-up with VDD ramped before VDDH, at slow and fast; a missed row does not stop the second
 supply-order: extraction
