@@ -177,10 +177,10 @@ foreach target -0.68 -0.51 -0.34 -0.17 0 0.17 0.34 0.51 0.68
   op
   let swing = v(outp) - v(outn)
   let sat_mt = @n.xota.xmt.nsg13_lv_pmos[vds] - @n.xota.xmt.nsg13_lv_pmos[vdss]
-  let sat_m1p = @n.xota.xm1p.nsg13_lv_pmos[vds] - @n.xota.xm1p.nsg13_lv_pmos[vdss]
-  let sat_m1n = @n.xota.xm1n.nsg13_lv_pmos[vds] - @n.xota.xm1n.nsg13_lv_pmos[vdss]
-  let sat_m3p = @n.xota.xm3p.nsg13_lv_nmos[vds] - @n.xota.xm3p.nsg13_lv_nmos[vdss]
-  let sat_m3n = @n.xota.xm3n.nsg13_lv_nmos[vds] - @n.xota.xm3n.nsg13_lv_nmos[vdss]
+  let sat_m1p = @n.xota.xm1p0.nsg13_lv_pmos[vds] - @n.xota.xm1p0.nsg13_lv_pmos[vdss]
+  let sat_m1n = @n.xota.xm1n0.nsg13_lv_pmos[vds] - @n.xota.xm1n0.nsg13_lv_pmos[vdss]
+  let sat_m3p = @n.xota.xm3p0.nsg13_lv_nmos[vds] - @n.xota.xm3p0.nsg13_lv_nmos[vdss]
+  let sat_m3n = @n.xota.xm3n0.nsg13_lv_nmos[vds] - @n.xota.xm3n0.nsg13_lv_nmos[vdss]
   let sat_m6p = @n.xota.xm6p.nsg13_lv_nmos[vds] - @n.xota.xm6p.nsg13_lv_nmos[vdss]
   let sat_m6n = @n.xota.xm6n.nsg13_lv_nmos[vds] - @n.xota.xm6n.nsg13_lv_nmos[vdss]
   let sat_m8p = @n.xota.xm8p.nsg13_lv_pmos[vds] - @n.xota.xm8p.nsg13_lv_pmos[vdss]
