@@ -117,10 +117,10 @@ TRIM_SHARED = ["vcmi", "trimlo", "trimhi", "p1", "p1d", "p2", "p2d", "vdd", "vss
 # SWITCH AND TRIM ROWS
 # trim rows give one side from the outside in, and the other side is its mirror image
 TRIM_ROWS = [
-    ("nmos", "vss", ["xtop.M1", "xtop.M2", "MX1", "MX2", "MY1", "MY2", "NB0", "UT0", "ST0", "SB0", "UB0",
-                     "NB1", "UT1", "ST1", "SB1", "UB1"]),
-    ("nmos", "vss", ["NH1", "NH2", "NH3", "NL1", "NL2", "NL3", "NB2", "UT2", "ST2", "SB2", "UB2",
-                     "NB3", "UT3", "ST3", "SB3", "UB3"]),
+    ("nmos", "vss", ["xtop.M1", "xtop.M2", "MX1", "MX2", "NB0", "UT0", "ST0", "NB1", "UT1", "ST1",
+                     "NB2", "UT2", "ST2", "NB3", "UT3", "ST3"]),
+    ("nmos", "vss", ["NH1", "NH2", "NH3", "NL1", "NL2", "NL3", "MY1", "MY2", "SB0", "UB0", "SB1", "UB1",
+                     "SB2", "UB2", "SB3", "UB3"]),
     ("pmos", "vdd", ["PH1", "PH2", "PH3", "PL1", "PL2", "PL3", "PB0", "PB1", "PB2", "PB3"]),
 ]
 SWITCH_ORDER = [("xsrnp", "xsrpn"), ("xsrpp", "xsrnn"), ("xsinp", "xsinn")]
@@ -618,6 +618,19 @@ ARRAY_NETS = {"sump", "sumn", "outp", "outn", "topp", "topn", "botp", "botn", "v
 ARRAY_TRACKS = ["outp", "xtrp.b3", "xtrp.b2", "xtrp.b1", "xtrp.b0", "botp", "vss",
                 "topp", "xtrp.t3", "xtrp.t2", "xtrp.t1", "xtrp.t0", "sump"]
 
+# NET CLASSES
+# Quiet nets reach a summing node in phase 2 and take charge from any net that moves beside
+# them. Outside the array they take their own tracks, behind a vss shield.
+QUIET = {"topp", "topn", "sump", "sumn"} | {
+    f"xtr{side}.{net}" for side in "pn" for net in ("x", "t0", "t1", "t2", "t3")}
+# Left-side trunks, the right side holding the partners at the same places. The trim gating
+# and its clocks reach the trim rows only, so their trunks go inside the array nets' and their
+# tracks cross no quiet trunk.
+INNER_TRUNKS = ["p1d", "p2d", "xtrp.p1dn", "xtrp.hi", "xtrp.hib", "xtrp.lo"]
+SIDE_TRUNKS = ["cmctl", "ibias", "vcmi", "vdd", "trimlo", "trimhi", "tsign", "tmag0", "tmag1", "tmag2",
+               "tmag3", "xtrp.mb0", "xtrp.mb1", "xtrp.mb2", "xtrp.mb3", "xota.o1p", "xota.pdb", "xota.vbcn",
+               "xota.x", "pd", "pdh"]
+
 
 def route(rows, first_array, centre):
     """Channels between the rows, one Metal3 track per net and side, and Metal2 trunks at both
@@ -684,23 +697,26 @@ def route(rows, first_array, centre):
     span = db.DBox()
     for row in rows:
         span += row.body
-    trunk_x = {}
+    trunk_x, screens = {}, {}
     canonical = lambda net: min(net, partner(net))
+    either = lambda net: -1 in trunks.get(net, ()) or 1 in trunks.get(partner(net), ())
     for side in (-1, 1):
-        near = ARRAY_TRACKS if side < 0 else [partner(net) for net in ARRAY_TRACKS]
-        far = [partner(net) for net in near if partner(net) != net]
-        order = 0.0
-        for group in (near, far):
-            for net in group:
-                if side in trunks.get(net, ()):
-                    trunk_x[net, side] = (span.left if side < 0 else span.right) + side * (1.0 + order * TRUNK)
-                    order += 1
-            order += 1
-        rest = sorted((net for net, found in trunks.items() if side in found and (net, side) not in trunk_x),
-                      key=lambda net: (canonical(net), net != canonical(net) if side < 0 else net == canonical(net)))
-        for net in rest:
-            trunk_x[net, side] = (span.left if side < 0 else span.right) + side * (1.0 + order * TRUNK)
-            order += 1
+        mine = (lambda net: net) if side < 0 else partner
+        near = [mine(net) for net in ARRAY_TRACKS]
+        # the far group has a vss screen where the near group has its vss trunk
+        far = [partner(net) if partner(net) != net else "vss:screen" for net in near]
+        places = ([mine(net) for net in INNER_TRUNKS if either(net)] + [None]
+                  + [net for net in near if side in trunks.get(net, ())] + [None]
+                  + [net for net in far if net == "vss:screen" or side in trunks.get(net, ())] + [None]
+                  + [mine(net) for net in SIDE_TRUNKS if either(net)])
+        places += sorted((net for net, found in trunks.items() if side in found and net not in places),
+                         key=lambda net: (canonical(net), net != canonical(net) if side < 0 else net == canonical(net)))
+        for order, net in enumerate(places):
+            x = (span.left if side < 0 else span.right) + side * (1.0 + order * TRUNK)
+            if net == "vss:screen":
+                screens[side] = x
+            elif side in trunks.get(net, ()):
+                trunk_x[net, side] = x
 
     # tracks
     plans = []
@@ -714,7 +730,7 @@ def route(rows, first_array, centre):
         for net, (low, high) in spans.items():
             for side in trunks.get(net, ()):
                 if reaches(index, net, side):
-                    x = trunk_x[net, side]
+                    x = screens[side] if net == "vss" else trunk_x[net, side]    # vss on to its screens
                     low, high = min(low, x), max(high, x)
             spans[net] = (low, high)
         # a net and its partner share a track where they do not overlap, else take two
@@ -733,17 +749,27 @@ def route(rows, first_array, centre):
         if index in arrays:
             order = lambda net: ARRAY_TRACKS.index(net if net in ARRAY_TRACKS else partner(net))
             tracks = []
+            shield = [(screens[-1], screens[1], "vss:shield")]
             for unit in sorted(units, key=lambda unit: min(order(net) for *_, net in unit)):
-                tracks += [[(s, e, net) for o, s, e, net in unit if o == offset] for offset in range(1 + max(o for o, *_ in unit))]
+                pair = [[(s, e, net) for o, s, e, net in unit if o == offset] for offset in range(1 + max(o for o, *_ in unit))]
+                # a pair on two tracks gets vss on both sides, as wide as the vss track
+                tracks += [shield] + pair + [shield] if len(pair) == 2 else pair
+            tracks = tidy(tracks, shield)
         else:
-            tracks = []
-            free = lambda k, s, e: k >= len(tracks) or all(end + 0.6 < s or e + 0.6 < start for start, end, _ in tracks[k])
-            for unit in units:
-                k = next(k for k in range(len(tracks) + 2) if all(free(k + o, s, e) for o, s, e, _ in unit))
-                for o, s, e, net in unit:
-                    while len(tracks) <= k + o:
-                        tracks.append([])
-                    tracks[k + o].append((s, e, net))
+            # quiet nets apart from the rest, on the side that fewer stubs cross
+            low = min([s for unit in units for _, s, _, _ in unit] + [screens[-1]])
+            high = max([e for unit in units for _, _, e, _ in unit] + [screens[1]])
+            shield = [(low, high, "vss:shield")]
+            quiet = nest([unit for unit in units if unit[0][3] in QUIET], shield)
+            tracks = nest([unit for unit in units if unit[0][3] not in QUIET], shield)
+            if quiet and tracks:
+                if quiet_below(channel, quiet, tracks):
+                    tracks = quiet + [shield] + tracks
+                else:
+                    tracks = tracks + [shield] + quiet[::-1]
+            elif quiet:
+                tracks = quiet
+            tracks = tidy(tracks, shield)
         plans.append(tracks)
 
     # rows and channels placed upwards
@@ -776,10 +802,12 @@ def route(rows, first_array, centre):
         at = {}
         for level, track in zip(heights, tracks):
             for start, end, net in track:
-                at[net] = level
+                name = net.partition(":")[0]
+                if name == net:
+                    at[net] = level
                 middle, half = (start + end) / 2, max((end - start) / 2 + 0.15, 0.3)
                 top.box(METAL[3], middle - half, level - 0.15, middle + half, level + 0.15)
-                track_y.setdefault(net, []).append((level, start, end))
+                track_y.setdefault(name, []).append((level, start, end))
         for row, pin in channel:
             level = at[pin["net"]]
             x, y = pin["x"], pin["y"] + row.y
@@ -790,6 +818,13 @@ def route(rows, first_array, centre):
     # trunks
     for (net, side), x in trunk_x.items():
         reached = [level for level, start, end in track_y[net] if start - 0.01 <= x <= end + 0.01]
+        top.box(METAL[2], x - 0.1, min(reached) - 0.145, x + 0.1, max(reached) + 0.145)
+        for level in reached:
+            top.via(2, x, level)
+
+    # vss screens
+    for x in screens.values():
+        reached = [level for level, start, end in track_y["vss"] if start - 0.01 <= x <= end + 0.01]
         top.box(METAL[2], x - 0.1, min(reached) - 0.145, x + 0.1, max(reached) + 0.145)
         for level in reached:
             top.via(2, x, level)
@@ -808,6 +843,56 @@ def route(rows, first_array, centre):
         else:
             raise RuntimeError(f"port {net} is not drawn")
     return top, labels
+
+
+def pack(units):
+    """First-fit tracks for units of one or two neighbouring tracks."""
+    tracks = []
+    free = lambda k, s, e: k >= len(tracks) or all(end + 0.6 < s or e + 0.6 < start for start, end, _ in tracks[k])
+    for unit in units:
+        k = next(k for k in range(len(tracks) + 2) if all(free(k + o, s, e) for o, s, e, _ in unit))
+        for o, s, e, net in unit:
+            while len(tracks) <= k + o:
+                tracks.append([])
+            tracks[k + o].append((s, e, net))
+    return tracks
+
+
+def nest(units, shield):
+    """Tracks for the units of one class. Partners on two tracks nest, each pair inside the one
+    before, between two shields, so that every coupling across the halves has its mirror image."""
+    pairs = [unit for unit in units if len(unit) == 2 and unit[1][0] == 1]
+    tracks = pack([unit for unit in units if unit not in pairs])
+    if pairs:
+        tracks += [shield] + [[unit[0][1:]] for unit in pairs] + [[unit[1][1:]] for unit in reversed(pairs)] + [shield]
+    return tracks
+
+
+def tidy(tracks, shield):
+    """Drop a shield next to another shield or next to a vss track at least as wide."""
+    wide = lambda track: (len(track) == 1 and track[0][2] == "vss" and track[0][0] <= shield[0][0]
+                          and track[0][1] >= shield[0][1])
+    kept = []
+    for number, track in enumerate(tracks):
+        after = tracks[number + 1] if number + 1 < len(tracks) else None
+        if track == shield and (kept and (kept[-1] == shield or wide(kept[-1])) or after and wide(after)):
+            continue
+        kept.append(track)
+    return kept
+
+
+def quiet_below(channel, quiet, rest):
+    """Whether the quiet tracks go below the rest, so that fewer stubs cross between the two."""
+    covering = lambda tracks, x: sum(start - 0.3 <= x <= end + 0.3 and ":" not in net
+                                     for track in tracks for start, end, net in track)
+    crossings = {True: 0, False: 0}
+    for _, pin in channel:
+        from_below = pin["exit"] > 0
+        if pin["net"] in QUIET:
+            crossings[not from_below] += covering(rest, pin["x"])
+        else:
+            crossings[from_below] += covering(quiet, pin["x"])
+    return crossings[True] < crossings[False]
 
 
 def gap(lower, upper):

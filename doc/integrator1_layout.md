@@ -14,7 +14,7 @@ kit's PCells, and `make layout` writes build/gds/integrator1_core.gds.
 From the bottom up the block holds the OTA1 compensation (RZP, CCP, CCN, RZN), two NMOS and
 three PMOS rows of OTA1, the trim and top-plate switch rows, the summing-node presets, the
 capacitor array, and four rows of QFG switches. Every row is a mirror image about the
-vertical centre line, with the p half on the left. The block is 138 um by 268 um.
+vertical centre line, with the p half on the left. The block is 139 um by 280 um.
 
 - Cs1, Ci1 and the trim units are one 16 by 16 array of 10 fF cap_cmim units (2.53 um
   square) inside a ring of dummies. Cs1 : Ci1 : trim LSB is 20 : 80 : 1 units, so the
@@ -30,6 +30,10 @@ vertical centre line, with the p half on the left. The block is 138 um by 268 um
   changed size or an added device is an edit of those two tables.
 - The QFG coupling capacitors sit in their own rows outside the hv device rows, so the
   channel of each gate node holds only gate nets and a supply.
+- The first trim row holds the top-plate switches and every trim device whose drain and
+  source are on quiet or static nets (MX1, MX2, NB, UT, ST). The second holds the gating
+  (NH, NL) and the bottom-plate side (MY, SB, UB), and the third the PMOS. The drains and
+  sources of the first row leave downwards into a channel that holds no switching net.
 
 ## Wiring
 
@@ -41,6 +45,25 @@ sit at mirrored places, so the two halves are wired alike. In the array channels
 order is fixed, with a vss track between the bottom-plate and top-plate nets and Ci1's two
 plates at opposite ends. Top plates reach Metal4 through a TopMetal1 strip and a Metal5
 island beside the unit.
+
+The quiet nets are topp, topn, sump, sumn and the x and t nets of both trim arrays. In
+phase 2 they all sit on a summing node, so any net that moves beside them puts charge into
+the integrator. The trim gating nets (hi, hib, lo) swing 1.2 V on the enabled side only,
+and 0.05 fF from one of them to a quiet net moves a full-code injection by about 1 %. The
+wiring keeps them apart as follows.
+
+- Outside the array, quiet nets take their own tracks, behind a full-width vss shield
+  track. They go to the side of the channel that fewer stubs of other nets cross.
+- Partners that need two tracks (the bridges of a net with trunks on both sides) nest, each
+  pair inside the one before, between two shields. Every coupling across the halves then
+  has its mirror image. The same holds for the other nets' pairs, and in the array channels
+  a pair gets a shield on the side away from the vss track.
+- Trunks are ordered outwards as follows: the trim gating and its clocks (p1d, p2d, p1dn, hi,
+  hib, lo), the array nets of the near half, the array nets of the far half, then the static
+  and OTA1 nets. The gating trunks only reach the trim rows, so their tracks cross no quiet
+  trunk. The far group has a vss screen at the place of the near group's vss trunk, between
+  its bottom-plate and top-plate trunks.
+- Every other side trunk has a fixed place, mirrored even where only one side needs it.
 
 ## Ports
 
@@ -68,21 +91,45 @@ same extraction.
 |---|---|---|
 | DRC, kit KLayout deck, one thread | 0 errors | layout |
 | LVS | 409 devices and 32 ports match | layout |
-| wiring capacitance | 3773 fF | extracted layout (capacitance only) |
-| area | 37020 um2 | layout |
-| sampling_linearity at slow | 21.3 uV (limit 100 uV) | extracted layout, qfg_line |
+| wiring capacitance | 4094 fF | extracted layout (capacitance only) |
+| area | 38787 um2 | layout |
+| sampling_linearity at slow | 7.5 uV (limit 100 uV) | extracted layout, qfg_line |
 | fault cs1_plates_crossed | caught by LVS | layout |
 
 The first wiring, before the two halves were wired alike, read 225.1 uV on the same bench
 (doc/failures/sampling-linearity.md).
+
+The trim arrays are judged in the whole integrator, from the same extraction, with
+`make extraction` and `signoff sim signoff/segdom.toml trim --corner tt --samples 0 -j 1`.
+qfg_line at tt comes from `signoff sim signoff/segdom.toml qfg_line --corner tt -j 1`.
+
+| row | figure | limit |
+|---|---|---|
+| trim_injection | 1.726 % (-22.112 mV at code -15, +22.164 mV at +15) | at most 5 % |
+| offset at code 0, no mismatch | 0.006 mV | |
+| delivered_linearity at tt | 2757.1 uV | at most 100 uV, missed |
+| summing_min at tt | 0.0977 V | at least 0.02 V |
+| sampling_linearity at tt | 3.0 uV | |
+
+On the first wiring of the core the trim bench read 30.5 % and 4.679 mV
+(doc/failures/drawn-trim-injection.md). delivered_linearity is missed by the first and last
+steps of the staircase, the only ones without an input change, and read 3462.3 uV on the
+first wiring as well (doc/failures/drawn-delivered-linearity.md).
 
 ## Known limits
 
 - Each QFG gate node carries about 3.3 fF of wiring (gn) and 2.9 fF (gp), against the
   0.8 fF of the schematic estimate, most of it to the substrate and the supplies. This lowers
   the coupling ratio of the 4.6 fF coupling capacitors.
-- The summing nodes carry about 280 fF of wiring each, of which about 51 fF is to their own
-  output (in parallel with Ci1) and 22 fF to each other. outp and outn carry about 290 fF.
+- The summing nodes carry about 290 fF of wiring each, of which about 51 fF is to their own
+  output (in parallel with Ci1) and 23 fF to each other. outp and outn carry about 315 fF.
+- Ci1 gains 7.1 % from its wiring and the trim capacitance 5.7 %, because most neighbours
+  of a Ci1 unit are Ci1 units and the fringe of a trim unit to its Ci1 neighbours adds to Ci1
+  too. This is the 1.7 % left in trim_injection.
+- Each Cs1 bottom plate has 6.85 fF of wiring to its own summing node and 0.37 fF to the
+  other, mostly where its stubs run beside and across those of the neighbouring Ci1 units.
+  A change of the input between two phase 1 ends goes into the integrator through the
+  difference directly, at about 3 % of the change.
 - OTA1 and the trim rows are wired in channels with side trunks, which is not compact. The
   capacitor array is about a third of the area.
 - In the extracted core MOS devices are renumbered, so a bench can no longer probe an OTA1

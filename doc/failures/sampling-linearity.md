@@ -48,3 +48,5 @@ held voltage is 1.0013. Which of the changes moved the figure was not separated 
 With the halves wired alike, both bottom plates carry about 160 fF of wiring, against the
 6 fF of the schematic estimate, so the QFG injection divides alike on both sides and
 cancels in the differential voltage. That is the likely reason, not confirmed.
+
+Attempt 4: with the trim wiring of drawn-trim-injection.md the same run reads 7.5 uV.
