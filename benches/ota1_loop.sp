@@ -171,7 +171,7 @@ wrdata loop_gains.txt hz dm1_re dm1_im dm2_re dm2_im cm1_re cm1_im cm2_re cm2_im
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5
 alter @vci[acmag] = 0
-echo "target gain swing sat_mt sat_m1p sat_m1n sat_m3p sat_m3n sat_m6p sat_m6n sat_m8p sat_m8n" > loop_dc_gain.txt
+echo "target gain swing sat_mt sat_m1p sat_m1n sat_m3p sat_m3n sat_m6p sat_m6n sat_m7p sat_m7n sat_m8p sat_m8n" > loop_dc_gain.txt
 foreach target -0.68 -0.51 -0.34 -0.17 0 0.17 0.34 0.51 0.68
   alter vod dc = $target
   op
@@ -183,9 +183,11 @@ foreach target -0.68 -0.51 -0.34 -0.17 0 0.17 0.34 0.51 0.68
   let sat_m3n = @n.xota.xm3n0.nsg13_lv_nmos[vds] - @n.xota.xm3n0.nsg13_lv_nmos[vdss]
   let sat_m6p = @n.xota.xm6p.nsg13_lv_nmos[vds] - @n.xota.xm6p.nsg13_lv_nmos[vdss]
   let sat_m6n = @n.xota.xm6n.nsg13_lv_nmos[vds] - @n.xota.xm6n.nsg13_lv_nmos[vdss]
+  let sat_m7p = @n.xota.xm7p.nsg13_lv_nmos[vds] - @n.xota.xm7p.nsg13_lv_nmos[vdss]
+  let sat_m7n = @n.xota.xm7n.nsg13_lv_nmos[vds] - @n.xota.xm7n.nsg13_lv_nmos[vdss]
   let sat_m8p = @n.xota.xm8p.nsg13_lv_pmos[vds] - @n.xota.xm8p.nsg13_lv_pmos[vdss]
   let sat_m8n = @n.xota.xm8n.nsg13_lv_pmos[vds] - @n.xota.xm8n.nsg13_lv_pmos[vdss]
-  set point = "$&swing $&sat_mt $&sat_m1p $&sat_m1n $&sat_m3p $&sat_m3n $&sat_m6p $&sat_m6n $&sat_m8p $&sat_m8n"
+  set point = "$&swing $&sat_mt $&sat_m1p $&sat_m1n $&sat_m3p $&sat_m3n $&sat_m6p $&sat_m6n $&sat_m7p $&sat_m7n $&sat_m8p $&sat_m8n"
   ac lin 1 0.1 0.1
   let gain = abs((v(outp) - v(outn))/(v(sump_g) - v(sumn_g)))
   echo "$target $&gain $point" >> loop_dc_gain.txt

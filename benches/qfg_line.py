@@ -40,16 +40,21 @@ def main(folder):
     # OTA1 output step from the end of one phase 1 to the end of the next, across the phase 2
     # between them and the injection of its top-plate switch. The output is read 100 ns before
     # phase 1 falls, where it has settled and where the second integrator samples it. Right
-    # after phase 2 it still rings from the p2 and p1 edges.
+    # after phase 2 it still rings from the p2 and p1 edges. Two linear terms are fitted as
+    # well: the input change between the two reads, which the wiring from each bottom plate to
+    # its summing node passes straight into Ci1, and the output before the step, a share of
+    # which the finite gain of OTA1 loses each cycle.
     ends = [moment - 100e-9 for moment in crossings(times, wave("p1"), vdd / 2, rising=False)]
-    steps, step_inputs, bits = [], [], []
+    steps, step_inputs, bits, changes, levels = [], [], [], [], []
     for before, after in zip(ends, ends[1:]):
         steps.append(output(after) - output(before))
         step_inputs.append(applied(before))
         bits.append(1 if at("q", before) > vdd / 2 else -1)
+        changes.append(applied(after) - applied(before))
+        levels.append(output(before))
     if len(steps) < LEVELS:
         raise MeasureError(f"{len(steps)} whole cycles, the staircase has {LEVELS}")
-    deviation = delivered_linearity(step_inputs, bits, steps)
+    deviation = delivered_linearity(step_inputs, bits, steps, (changes, levels))
     print(f"delivered_error_uv = {deviation * 1e6:.3f}")
 
     # SUMMING NODES

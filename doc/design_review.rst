@@ -118,13 +118,13 @@ is built but not yet met is on the pending list with its figure.
    * - N1
      - A running cycle of the whole modulator costs about 40 s of CPU, so the conversion rows never finish in CI.
      - serious
-     - clockgen rebuilt around a preset timer with short delay and gap devices (164 MOSFETs, not 219), 1 fF or more on every latch and stack node, and reltol 3e-4, chgtol 1e-15 and KLU in the conversion deck: 12.3, 13.4 and 11.6 s a cycle at tt, slow and fast. The 10 s aim is not reached (three attempts in doc/failures/solver-stalls.md).
-     - twelve-cycle runs against the reference options at tt, slow and fast (same bits and states); conversion rows in CI; README
+     - clockgen releases the presets from a flip-flop that reads the timer capacitor at a falling clock edge, so no self-timed edge falls between clock edges; that ended the fast-corner stops and latch flips (doc/failures/solver-stalls.md, fourth round). The drawn core is simulated from an exact reduction of its extraction (shorted dummies dropped, fingers joined), which saves about a sixth of the cost. 12.3, 13.7 and 11.9 s a running cycle at tt, slow and fast on that netlist, so the 10 s aim is still missed (listed as simulation_cost).
+     - 17-cycle runs against the reference options at tt, slow and fast (same bits, states within 0.12 mV); conversion rows in CI; README
    * - N2
      - qfg_line reads the sample after the bottom-plate switch has injected into the floating plate.
      - serious
-     - qfg_line reads between the phase 1 and phase 1d falling edges: 0.060 uV at slow (doc/failures/sampling-linearity.md). It also prints the linearity of the charge delivered into Ci1 each cycle, with both DAC pairs driven by the bits of a first-order loop.
-     - sampling_linearity at slow, stays pending for extraction; delivered_linearity at tt, slow and fast
+     - qfg_line reads between the phase 1 and phase 1d falling edges: 0.060 uV at slow on the schematic, 7.5 uV at slow on the extracted core (doc/failures/sampling-linearity.md). It also prints the linearity of the charge delivered into Ci1 each cycle, with both DAC pairs driven by the bits of a first-order loop, fitted on input, DAC bit and two linear parasitic paths (doc/failures/drawn-delivered-linearity.md): 19.1, 6.6 and 117.7 uV at tt, slow and fast on the extracted core, so delivered_linearity is pending at fast.
+     - sampling_linearity at slow (signoff/integrator1.toml, extracted); delivered_linearity at tt, slow and fast
    * - N3
      - The PMOS refresh device of the QFG switch sees 4.4 V across its oxide at tt.
      - serious
@@ -133,15 +133,13 @@ is built but not yet met is on the pending list with its figure.
    * - N4
      - The OTA1 summing nodes go below vss at the start of phase 2 with a 0.6 V input.
      - serious
-     - 300 fF from each summing node to vss: lowest node 0.0456 V at slow for a 0.8 V bottom-plate step (four attempts in doc/failures/summing-node-dip.md).
+     - The drawn core's extraction puts about 280 fF of wiring on each summing node, which keeps it at 0.098 V or above at tt, slow and fast; the 300 fF of capacitors that the schematic needed were not drawn (doc/failures/summing-node-dip.md).
      - summing_min and delivered_linearity at tt, slow and fast
    * - N5
      - OTA1 output devices leave saturation at full swing at slow.
      - serious at slow
-     - The output cascode is gone in both OTAs and OTA1's M6 is 1u/2u. OTA1 keeps 95.1, 91.8
-       and 41.3 mV past saturation over outputs at vcm ± 0.34 V (slow, tt, fast), with
-       62.0 dB of gain or more there at slow (doc/failures/ota-output-swing.md).
-     - ota1_loop prints dc_gain_db, dc_gain_min_db and sat_margin_mv at every corner; row ota1_saturation
+     - Output stages without cascodes kept OTA1 saturated but lost the output common mode and the wake-up on the drawn core, so they were taken back (doc/failures/ota-output-swing.md). With the first output stage on exact bias currents the saturation margin over the swing of a 0.6 V conversion is -9.9 mV at slow (the cascode M7 at the swing end), so ota1_saturation is pending; the DC gain over that swing is printed at every corner (78.1 dB or more at slow).
+     - ota1_loop prints dc_gain_db, dc_gain_min_db and sat_margin_mv at every corner; row ota1_saturation at slow
    * - N6
      - Uncascoded bias mirrors deliver 1.47 times their design current.
      - minor
@@ -152,20 +150,18 @@ is built but not yet met is on the pending list with its figure.
    * - N7
      - The OTA1 common-mode loop at slow is conditionally stable.
      - serious
-     - cmctl reaches the outputs only through the first stage (a two-unit replica), and a
-       59 fF capacitor at cmctl in cmfb lowers the crossover. Both OTAs' loops keep their
-       phase monotonic above -180 degrees (doc/failures/ota1-cm-loop.md).
-     - ota1_loop and ota2_loop at every corner, which refuse a loop that reaches -180 degrees with gain above 1
+     - With the bias mirrors cascoded the first amplifiers read common-mode margins of 71.0, 79.3 and 55.5 degrees (OTA1) and 97.0, 113.3 and 80.5 (OTA2) at tt, slow and fast, with no dip past -180 degrees; the loop benches refuse any loop that reaches -180 degrees with gain above 1. The variant with cmctl through the first stage only and a capacitor at cmctl was taken back for the wake-up (doc/failures/ota1-cm-loop.md, eight attempts).
+     - ota1_loop and ota2_loop at every corner
    * - N8
      - Power-down current at fast is 101 nA, mostly gate tunnelling in clockgen.
      - serious
-     - The long lv delay tails are gone with the new clockgen and the timer precharge is hv; 50.6 nA at fast, still 0.6 nA over.
-     - pd_current at fast, pending with three attempts in doc/failures/pd-current.md
+     - Cascoded bias mirrors (their drains no longer hold vdd in power-down), OTA output cascodes and their pd pull-downs gone, clockgen stacks on its wide outputs kept: 46.5 nA at fast (doc/failures/pd-current.md). What is left is channel leakage of minimum lv devices, about 1 nA for each off device at that corner, not gate tunnelling.
+     - pd_current at fast
    * - N9
      - gate_rest takes the magnitude, so it fails harmless off-direction rests.
      - minor
-     - open
-     - gate_rest stays pending
+     - gate_rest is signed: how far the worst open gate rests toward on (NMOS above vss, PMOS below vdd). Gates resting beyond their rails read negative, and a project bound of -600 mV catches a gate far past its rail.
+     - gate_rest from wakeup at tt, slow and fast; tests/test_wakeup.py
    * - N10
      - The ota1_loop operating point came through ngspice's transient fallback.
      - minor
@@ -175,7 +171,7 @@ is built but not yet met is on the pending list with its figure.
    * - V1
      - Nine conversion records at 10 s a cycle put CI near an hour, and above 13.3 s a record passes the default 30-minute run limit.
      - serious
-     - The conversion bench sets its own limit of 90 minutes, and the record is the 128 cycles of the weighted count, not 190 for sinc3.
+     - The conversion bench sets its own limit of 90 minutes, and the record is the 128 cycles of the weighted count, not 190 for sinc3. The trim bench uses the conversion deck's options, which read the same offsets to the microvolt in two thirds of the time.
      - CI time in the README
    * - V2
      - Decoded from zero state, the first decision weighs most, and a decision on exactly zero input can leave the latch unresolved.
@@ -195,5 +191,5 @@ is built but not yet met is on the pending list with its figure.
    * - V5
      - The oxide rule allowed VDDH on every hv device, above the 3.3 V rating.
      - moderate
-     - Every hv device of the first integrator stays within 3.3 V; the qfg_driver devices, the exception, use rated lengths. clockgen's XN19 holds VDDH on its gate (doc/failures/clockgen-oxide.md).
+     - Every hv device of the first integrator stays within 3.3 V in a running cycle; the qfg_driver devices and clockgen's pdh level shifter and drivers, the exception, use rated lengths (0.6 um NMOS, 0.5 um PMOS). clockgen's wake-up sense, whose XN19 held VDDH on its gate, is gone. In power-down pdh still holds VDDH on the preset gates (listed as hv_oxide_powerdown).
      - hv_oxide and hv_oxide_clockgen at tt, slow and fast

@@ -3,35 +3,41 @@ import math
 from measure import MeasureError
 
 
-def plane_fit(x, bits, y):
-    """Least-squares fit y = slope x + weight bit + offset, with bit +1 or -1.
+def plane_fit(x, bits, y, extra=()):
+    """Least-squares fit y = slope x + weight bit + offset + sum of extra terms, bit +1 or -1.
 
     Returns slope, weight, offset and the residuals. The bit term takes up any error
     that depends on the DAC level alone, which a one-bit DAC turns into gain and offset.
+    Each list in extra is one more linear term with its own coefficient.
     """
     if not len(x) == len(bits) == len(y):
         raise MeasureError(f"{len(x)} inputs, {len(bits)} bits and {len(y)} steps")
-    if len(x) < 5:
-        raise MeasureError(f"{len(x)} points, a plane fit with a residual needs 5 or more")
+    if any(len(term) != len(x) for term in extra):
+        raise MeasureError(f"an extra term does not have {len(x)} points")
+    terms = 3 + len(extra)
+    if len(x) < terms + 2:
+        raise MeasureError(f"{len(x)} points, a {terms}-term fit with a residual needs {terms + 2} or more")
     if any(bit not in (-1, 1) for bit in bits):
         raise MeasureError("a bit is not +1 or -1")
-    if not all(math.isfinite(value) for value in list(x) + list(y)):
+    values = list(x) + list(y) + [value for term in extra for value in term]
+    if not all(math.isfinite(value) for value in values):
         raise MeasureError("a point is not finite")
-    rows = [(a, b, 1.0) for a, b in zip(x, bits)]
-    normal = [[sum(row[i] * row[j] for row in rows) for j in range(3)] for i in range(3)]
-    right = [sum(row[i] * value for row, value in zip(rows, y)) for i in range(3)]
-    slope, weight, offset = _solve(normal, right)
-    residuals = [value - (slope * a + weight * b + offset) for a, b, value in zip(x, bits, y)]
+    rows = [(a, b, 1.0) + tuple(term[k] for term in extra) for k, (a, b) in enumerate(zip(x, bits))]
+    normal = [[sum(row[i] * row[j] for row in rows) for j in range(terms)] for i in range(terms)]
+    right = [sum(row[i] * value for row, value in zip(rows, y)) for i in range(terms)]
+    solution = _solve(normal, right)
+    residuals = [value - sum(c * r for c, r in zip(solution, row)) for row, value in zip(rows, y)]
+    slope, weight, offset = solution[:3]
     return slope, weight, offset, residuals
 
 
-def delivered_linearity(inputs, bits, steps):
+def delivered_linearity(inputs, bits, steps, extra=()):
     """Worst deviation of the charge delivered each cycle from its best fit, input-referred.
 
     steps are the integrator output steps and inputs the applied differential inputs; the
     deviation is divided by the fitted gain, so it is in the inputs' unit.
     """
-    slope, _, _, residuals = plane_fit(inputs, bits, steps)
+    slope, _, _, residuals = plane_fit(inputs, bits, steps, extra)
     if slope <= 0:
         raise MeasureError(f"the steps do not rise with the input (gain {slope:g})")
     return max(abs(value) for value in residuals) / slope

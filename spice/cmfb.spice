@@ -9,12 +9,6 @@ XCSN outn cmctl cap_cmim w=3.6u l=3.6u
 XCWP tp bp cap_cmim w=6.27u l=6.27u
 XCWN tn bn cap_cmim w=6.27u l=6.27u
 
-* LOOP-GAIN CAPACITOR
-* Divides the output common mode down on its way to cmctl, so the continuous common-mode
-* loop crosses over below the pole at the amplifier's x node. The steady state is set by
-* the charge of the sense and switched capacitors and does not depend on it.
-XCG cmctl vss cap_cmim w=6.27u l=6.27u
-
 * SHARE ON P1
 XS1P outp p1 tp vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XS1PP outp p1b tp vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -9,6 +9,14 @@ XMIP pdb pd vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMB ibias ibias vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMBOFF ibias pdb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* CASCODE BIAS
+* Two stacked 10 um devices make one 20 um diode; at one unit it sits about 0.13 V above the
+* cascode gate-source voltage, which keeps the second-stage driver out of triode.
+XMCB vbcn ibias vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCD1 vbcn vbcn vbcm vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCD2 vbcm vbcn vss vss sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMCOFF vbcn pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * INPUT STAGE
 XMT tail ibias vdd vdd sg13_lv_pmos w=7u l=1u ng=14 as=2.38p ad=2.38p ps=23.52u pd=23.52u
 * input pair as two 5 um units a side, drawn common-centroid
@@ -35,21 +43,22 @@ XMO1P o1p pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XMO1N o1n pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * FIRST-STAGE COMMON MODE
-* cmctl sets the first-stage loads through a two-unit replica, so the stage-1 balance fixes
-* cmctl at the cmbias diode voltage. Two units rather than one double the frequency of the
-* pole at x, which the common-mode loop needs at the fast corner.
+* The loads follow cmctl through a one-unit replica of the cmctl-driven second-stage loads,
+* so the stage-1 balance fixes cmctl at the ibias diode voltage and the second stage at 13 units.
 XMRS xr pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR x cmctl xr vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMX x x vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMR x cmctl xr vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX x x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMXOFF x pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * OUTPUT STAGE
-* No cascode, so M6 stays saturated with its output down to about 0.11 V at the slow corner.
-* cmctl acts only through the first stage, and the load is 13 units from ibias.
-XM6P outp o1p vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; narrow, so o1 sits high enough for M3 at fast
-XM6N outn o1n vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM8P outp ibias vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=2.21p ad=2.21p ps=21.84u pd=21.84u
-XM8N outn ibias vdd vdd sg13_lv_pmos w=6.5u l=1u ng=13 as=2.21p ad=2.21p ps=21.84u pd=21.84u
+XM6P cp o1p vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM6N cn o1n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM7P outp vbcn cp vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XM7N outn vbcn cn vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XM8P outp ibias vdd vdd sg13_lv_pmos w=4.5u l=1u ng=9 as=1.53p ad=1.53p ps=15.12u pd=15.12u
+XM8N outn ibias vdd vdd sg13_lv_pmos w=4.5u l=1u ng=9 as=1.53p ad=1.53p ps=15.12u pd=15.12u
+XM9P outp cmctl vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+XM9N outn cmctl vdd vdd sg13_lv_pmos w=2u l=1u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
 
 * COMPENSATION
 XRZP o1p zp vss rhigh w=0.5u l=100u
@@ -63,6 +72,10 @@ XW2 o1n vss cparasitic c=2f
 XW3 x vss cparasitic c=1f
 XW4 tail vss cparasitic c=1f
 XW5 ibias vss cparasitic c=1f
+XW6 vbcn vss cparasitic c=0.5f
+XW7 cp vss cparasitic c=0.5f
+XW8 cn vss cparasitic c=0.5f
 XWL0 pdb vss cparasitic c=0.3f
+XWL1 vbcm vss cparasitic c=0.3f
 XWL2 xr vss cparasitic c=0.3f
 .ends ota1

@@ -53,5 +53,30 @@ class DeliveredLinearity(unittest.TestCase):
             delivered_linearity(INPUTS, BITS, steps(gain=-0.25))
 
 
+class InputChange(unittest.TestCase):
+    def test_coupled_input_change_is_fitted_out(self):
+        # a staircase whose first and last steps hold the input, with 7 fF of the 200 fF
+        # passing each change: without the term those two steps stand out
+        inputs = [-0.9] + [-0.9 + 0.1 * k for k in range(19)] + [0.9]
+        bits = [1 if k % 3 else -1 for k in range(len(inputs))]
+        changes = [b - a for a, b in zip(inputs, inputs[1:])] + [0.0]
+        y = [0.25 * x - 0.225 * b + 0.25 * 0.035 * c for x, b, c in zip(inputs, bits, changes)]
+        self.assertGreater(delivered_linearity(inputs, bits, y), 1e-3)
+        self.assertLess(delivered_linearity(inputs, bits, y, (changes,)), 1e-12)
+
+    def test_leak_of_the_output_is_fitted_out_and_a_bow_is_not(self):
+        inputs = [-0.9 + 0.1 * k for k in range(19)]
+        bits = [1 if k % 3 else -1 for k in range(19)]
+        levels = [0.1 * ((k * 7) % 5 - 2) for k in range(19)]
+        y = [0.25 * x - 0.225 * b - 0.002 * v for x, b, v in zip(inputs, bits, levels)]
+        self.assertLess(delivered_linearity(inputs, bits, y, (levels,)), 1e-12)
+        bowed = [value + 0.25 * 80e-6 * (1 - 2 * x * x / 0.81) for value, x in zip(y, inputs)]
+        self.assertGreater(delivered_linearity(inputs, bits, bowed, (levels,)), 40e-6)
+
+    def test_changes_of_the_wrong_length_fail(self):
+        with self.assertRaises(MeasureError):
+            plane_fit(INPUTS, BITS, steps(), ([0.0] * (len(INPUTS) - 1),))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -111,14 +111,14 @@ the off direction: the input switch's NMOS gate rests 98.5 mV below vss.
 
 | block | file | role |
 |---|---|---|
-| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, pdh and pdb refresh |
+| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pdh (NMOS gate) and pdb (PMOS gate, VDD-level) |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
-| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer for pdh, pdhsense, first-decision reset |
+| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer read by a flip-flop at falling clock edges for pdh, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB with power-down presets |
 | trim_array | spice/trim_array.spice | 4-bit 10 fF binary array, one per side, sign and magnitude |
 | comparator | spice/comparator.spice | SC level shifter, dynamic latch, SR latch |
-| bias | spice/bias.spice | pd-gated mirrors from the bench current, cmbias replica, timer current |
+| bias | spice/bias.spice | pd-gated cascoded mirrors from the bench current, cmbias replica, timer current |
 | topswitch, pdswitch, dacgate, inverter | spice/ | small switches and gates |
 | integrator1_core | spice/integrator1_core.spice, layout/integrator1.py | drawn core of the first integrator: OTA1, its QFG switches, Cs1, Ci1, trim arrays, top-plate switches and presets |
 | integrator1, integrator2, segdom | spice/ | parents, included by the benches |
@@ -131,13 +131,14 @@ adds 1.5 mV of input-referred offset per LSB.
 
 pd holds every phase low and the comparator reset. pdh, pd shifted to VDDH, presets the
 summing nodes to vcmi, the OTA outputs to vcm and the CMFB capacitors to vcm against cmbias,
-and holds every QFG gate at its off rail. pd also holds a 0.6 pF timer capacitor in clockgen
-at VDD. After pd falls, a 20 nA unit of the bias discharges it, so pdh is released about
-15 us later (14.4, 15.6 and 16.0 us at slow, tt and fast), once the bias lines have settled.
-Phase 1 starts whole at the next rising clock edge after pdh is sensed low at its far end.
-The comparator stays in reset through the first strobe, so the first decision of a
-conversion is always -1, and the integrators start from the zero charge of the presets.
-pd must be high while either supply ramps.
+and holds every QFG NMOS gate at its off rail; pdb, the VDD-level complement of pd, holds
+every QFG PMOS gate at its off rail and is 0 V while VDD is down. pd also holds a 0.44 pF
+timer capacitor in clockgen at VDD. After pd falls, a 20 nA unit of the bias discharges it,
+and a flip-flop reads the capacitor at each falling clock edge, so pdh lets go at the first
+falling edge after about 11 us, once the bias lines have settled. Phase 1 starts whole at
+the next rising edge. The comparator stays in reset through the first strobe, so the first
+decision of a conversion is always -1, and the integrators start from the zero charge of the
+presets. pd must be high while either supply ramps.
 
 ## Running
 
@@ -147,10 +148,11 @@ part of the project. Only a run whose last line reads SIGNOFF PASS is signed off
 | command | what it does |
 |---|---|
 | `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 28 min of CPU a run, the three in parallel |
-| `make test` | the unit tests of the measurements, `make layout`, then `signoff run` on signoff/segdom.toml and signoff/integrator1.toml |
+| `make test` | the unit tests of the measurements, `make extraction`, then `signoff run` on signoff/segdom.toml and, beside it, signoff/integrator1.toml |
 | `make layout` | draws build/gds/integrator1_core.gds and writes the schematic that LVS reads; signoff builds neither |
+| `make extraction` | extracts the drawn core with signoff and writes its exact reduction (layout/reduce_extraction.py), which the whole-modulator benches simulate |
 | `make layout-picture` | redraws doc/integrator1_layout.png from the GDS |
-| `make conversion-corners`, `make trim-samples`, `make supply-order` | longer runs outside CI |
+| `make conversion-corners`, `make trim-samples`, `make supply-order`, `make crossings` | longer runs outside CI (doc/crossings.md has the crossings) |
 
 `.ci/run` installs what these need and runs `make test`. `make trim-samples` uses
 build/segdom-long.toml, a copy of the configuration with every time-out twenty times longer.

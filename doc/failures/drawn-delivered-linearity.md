@@ -35,3 +35,19 @@ None on the layout. Bringing the net coupling under 0.2 fF, which the row would 
 a different pin scheme in the capacitor array (or a deliberate equal coupling from each
 bottom plate to the other summing node). The bench could instead fit the input change as
 a fourth term or leave out steps without one. Neither is done here.
+
+## Fix in the bench
+
+The row is meant to catch charge that depends on the signal in a nonlinear way (top-plate
+injection, leakage at the summing node), so qfg_line now fits two more linear terms besides
+gain, DAC weight and offset: the input change between the two reads, for the coupling
+above, and the integrator output before the step, of which the finite gain of OTA1 (about
+62 dB since its output cascodes went, doc/failures/ota-output-swing.md) loses a share every
+cycle. Refitted offline from the waveforms of signoff sim qfg_line --corner tt on commit
+285ef08 (first layout of the quiet nets not yet in), the figure is 83.1 uV with both terms,
+299 uV with the input change alone and 2667 uV with neither. tests/test_charge.py checks
+that each term takes out exactly its own effect and leaves a bow of known size.
+
+With the amplifiers back on their first netlists (about 80 dB of gain) the final core reads
+19.1, 6.6 and 117.7 uV at tt, slow and fast (signoff sim qfg_line at each corner), so the row
+is met at tt and slow and missed at fast, where the summing-node switches leak most.

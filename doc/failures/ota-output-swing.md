@@ -44,7 +44,10 @@ A working copy at slow (one ngspice run, several sizes by alterparam) gave:
 Doubling a length buys about 2 dB and doubles the area at x, which slows the common-mode
 loop, so the lengths stay. With Cs1/Ci1 = 0.25 a gain of 60 dB leaks the first integrator
 by about 2.5e-4 a cycle, which moves a 0.6 V conversion by roughly 0.3 mV; the conversion
-rows at every corner are the check.
+rows at every corner are the check. The trim bench without mismatch reads 0.235% of
+injection error at codes -15 and +15 (0.034% on the first netlists), and with mismatch the
+trimmed offset stays within -0.586 to +0.605 mV over the ten samples (signoff sim trim
+--corner tt, schematic).
 
 With M6 at 2u/2u the first-stage loads M3 sat at only 7.2 mV past saturation at fast with
 outputs at +/- 0.68 V (ota1_loop at fast), because the first-stage output sits at the gate
@@ -52,3 +55,17 @@ voltage of M6, which is lowest at fast. M6 narrowed to 1u/2u raises that node (b
 slow in the sweep above) and gives 41.3 mV at fast. The same change in ota2 (M6 at 0.5u/2u) dropped its differential margin at
 fast to 59.7 degrees against 60 (signoff sim ota2_loop --corner fast), so ota2 keeps 1u/2u
 and its M3 margin of 4.3 mV at fast, still positive.
+
+## Taken back
+
+The output stages without cascodes (and with cmctl acting through the first stage only) did
+not keep the output common mode. On the whole modulator with the drawn core extracted,
+OTA1's common mode sat about 10 mV high in phase 1 at fast with no capacitor at cmctl, and
+wakeup read 115.3 us there (signoff sim wakeup --corner fast on commit 9533151 with that
+capacitor taken out). The amplifiers and cmfb went back to the netlists of commit 05bd355, on
+the cascoded bias mirrors of doc/failures/bias-mirror-current.md; that read 28.7, 26.2 and
+35.2 us at tt, slow and fast. With exact bias currents the old OTA1 reads its saturation
+margin over the swing as -4.0 mV at tt and -24.1 mV at fast without the cascode M7 in the
+list, and -9.9 mV at slow with it (signoff sim ota1_loop), so the row ota1_saturation, held
+at slow where the specification asks it, is missed and stands in signoff/pending. OTA2's compensation capacitor grew by 10% for its differential
+margin at fast (59.4 to 63.6 degrees).

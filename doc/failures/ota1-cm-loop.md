@@ -50,3 +50,25 @@ state of the switched-capacitor CMFB is set by the charge of its sense and switc
 capacitors while the continuous loop holds cmctl, so the capacitor does not move it. The
 loop benches now also refuse any loop whose phase reaches -180 degrees where its gain is
 above 1, anywhere in the sweep.
+
+## The capacitor taken out again
+
+Attempt 7. With the capacitor of attempt 6 the continuous common-mode loop lost its grip in
+phase 2: on the whole modulator OTA1's output common mode sat near 0.50 V in phase 2 and
+0.55 V in phase 1. wakeup read 97.0 us at tt and at slow never came within 10 mV of vcm
+(signoff sim wakeup on commit 285ef08, drawn core extracted). Without it the same bench read
+28.2 us at tt (start at VDD), and with 25 fF instead of 59 fF ota1_loop read 41.6 degrees at
+fast. The capacitor is out. ota1_loop then reads a common-mode margin of 38.6 degrees at fast
+(signoff sim ota1_loop --corner fast, schematic OTA in its hand-made integrator with 300 fF on
+each summing node); the phase still falls monotonically to the crossover, so the loop is
+stable, but the row misses 45 degrees there and stands in signoff/pending.
+
+## Back to the first amplifier
+
+Attempt 8. The amplifiers went back to their first netlists (doc/failures/ota-output-swing.md),
+now on the cascoded bias mirrors, which give the design currents instead of 1.47 times them.
+ota1_loop reads a common-mode margin of 71.0, 79.3 and 55.5 degrees at tt, slow and fast with
+no dip past -180 degrees (signoff sim ota1_loop at each corner, commit 9533151 with that
+change), so the row is met. The dip of attempt 1 is gone with the exact bias currents; why was
+not traced, and the two paths from cmctl are still there, so the margin rests on the bench's
+refusal of any loop that reaches -180 degrees with gain above 1.

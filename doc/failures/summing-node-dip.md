@@ -53,3 +53,13 @@ gain rises from about 5.4 to 6.9 with them.
   bottom-plate step (a fit with a step-times-magnitude term leaves 17.5 uV). That is the
   off-state leakage of the switches on the summing node while it is away from vcmi, largest
   at 70 C. It is 17.5 uV at slow and 19.1 uV at tt.
+
+## On the drawn core
+
+The six units a side were not drawn. The extraction of the drawn core already puts about
+280 fF on each summing node (68 fF of it to vss, 51 fF to its own output, the rest to the
+top plates and trim units), so the capacitors were left out of integrator1 and the rows
+are judged on the extracted core. There qfg_line reads a lowest summing node of 0.111 V at
+tt, 0.096 V at slow and 0.128 V at fast (signoff sim qfg_line at each corner on commit
+05bd355, reduced extraction). ota1_loop keeps 300 fF a side in its hand-made copy of the
+integrator to stand for that wiring.
