@@ -19,93 +19,50 @@ inverters on VDDH, so the switch conducts from 0 V to VDD without a clock double
 
 ## Results
 
-Figures from `signoff run signoff/segdom.toml` in CI (`.ci/run` on a clean clone, commit
-64aac47; the run of fcd2dcd gave the same figures) on the schematic netlists (transistors
-with junction areas and estimated wire loads), except where the source says extracted: the
-first-integrator core is drawn (doc/integrator1_layout.md). Rows that are not met stand in
-signoff/pending.
+The first-integrator core is drawn (doc/integrator1_layout.md), and every bench of
+signoff/segdom.toml simulates it from the exact reduction of its extraction, capacitance
+only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
+are not met stand in signoff/pending.
+
+The `.ci/run` of commit 04fd68a on a clean clone did not finish within this session; what it
+had read is marked CI below. The other figures are from `signoff sim signoff/segdom.toml
+BENCH --corner C` on the netlist of 04fd68a (qfg_line, ota2_loop) or on 9533151 with the
+amplifiers and cmfb that 04fd68a restored (wakeup, ota1_loop, pd_current), as the failure
+notes record.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.295 | 0.295 | stopped | schematic, conversion |
-| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | stopped | schematic, conversion |
-| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.295 | 0.295 | 0.517 | schematic, conversion |
-| ota1_dm_phase_margin | at least 60 deg | 120.7 | 122.5 | 97.8 | schematic, ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 96.3 | not read | 80.3 | schematic, ota1_loop |
-| ota2_dm_phase_margin | at least 60 deg | not read | 109.9 | 71.1 | schematic, ota2_loop |
-| ota2_cm_phase_margin | at least 45 deg | not read | 107.5 | 84.8 | schematic, ota2_loop |
-| sampling_linearity | at most 100 uV | | 21.3 | | extracted core, qfg_line (signoff/integrator1.toml); 310.2 on the schematic |
-| wakeup | at most 100 us | 34.5 | 27.7 | 35.9 | schematic, wakeup |
-| wakeup_stretch | at most 40 us (stretch) | 34.5 | 27.7 | 35.9 | schematic, wakeup |
-| offset_trimmed, 10 mismatch samples | within ±1 mV | 0.389 (worst) | | | schematic, trim |
-| offset_untrimmed (stretch, sigma of 10 samples) | reported only | 3.657 | | | schematic, trim |
-| trim_injection (project) | at most 5 % | 0.034 | | | schematic, trim without mismatch |
-| trim_repeat (project), 10 samples | at most 10 uV | 0 | | | schematic, trim |
-| gate_rest (project) | at most 50 mV | 92.7 | 82.7 | 84.9 | schematic, wakeup |
-| phase_after_pdh (project) | at least 0.1 us | 3.81 | 4.99 | 3.34 | schematic, wakeup |
-| first_phase_whole (project) | at least 3.5 us | 3.91 | 3.91 | 3.91 | schematic, wakeup |
-| wakeup_bias (project) | at most 100 us | 1.81 | 8.86 | 1.81 | schematic, wakeup |
-| power | at most 5 uW | 2.86 | | | schematic, power (VDD 2.40, VDDH 0.47) |
-| pd_current | at most 50 nA | | | 51.3 | schematic, pd_current |
-
-"Stopped" marks a record in which ngspice stopped with "Timestep too small"
-(see Simulation time). The two ota2 margins at tt were not read, because the loop bench's
-operating point settled with both outputs at 0.97 V; they stand in signoff/pending.
+| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | stopped at 662.1 us | 0.738 | stopped at 130.9 us | CI, conversion |
+| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | stopped at 3.08 us | 0.172 | 0.172 | CI, conversion |
+| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | CI, conversion |
+| sampling_linearity | at most 100 uV | 3.0 | 7.5 (Magic's extraction, CI: 7.54) | 4.7 | extracted core, qfg_line (signoff/integrator1.toml in CI) |
+| delivered_linearity (project) | at most 100 uV | 19.1 | 6.6 | 117.7 | extracted core, qfg_line |
+| summing_min (project) | at least 0.02 V | 0.097 | 0.087 | 0.110 | extracted core, qfg_line |
+| phase_gap (project) | at least 2 at slow | | 2.15 | | extracted core, qfg_line |
+| ota1_dm_phase_margin | at least 60 deg | 86.2 | 102.3 | 69.6 | schematic, ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 71.0 | 79.3 | 55.5 | schematic, ota1_loop |
+| ota2_dm_phase_margin | at least 60 deg | 81.3 | 100.7 | 63.6 | schematic, ota2_loop |
+| ota2_cm_phase_margin | at least 45 deg | 97.0 | 113.3 | 80.5 | schematic, ota2_loop |
+| ota1_saturation (project) | at least 0 mV at slow | | -9.9 | | schematic, ota1_loop |
+| wakeup | at most 100 us | 28.7 | 26.2 | 35.2 | extracted core, wakeup |
+| wakeup_from_vdd (project) | at most 100 us | 28.7 | no operating point | 35.2 | extracted core, wakeup |
+| gate_rest (project) | -600 to 50 mV | 28.5 | 27.1 | 34.8 | extracted core, wakeup |
+| hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | | | 2.12, 1.33 | extracted core, hv_oxide (commit 05bd355 with the reduced core) |
+| pd_current | at most 50 nA | | | 46.6 | schematic and extracted core, pd_current |
+| trim_injection (project) | at most 5 % | 1.73 | | | extracted core, trim without mismatch (amplifiers of 9216328) |
 
 Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
-both integrators at zero charge until the timer lets pdh go, and the first decision is -1.
-The DC input is decoded from the first 128 decisions with the exact weights of the loop
-from that state (129 for the first decision, 2 for the last), whose worst error on the
-ideal loop over ±0.75 of full scale is 0.592 mV (tests/test_decode.py). The records that
-ran give 22, 67 and 106 ones, the counts of the ideal loop.
+both integrators at zero charge until pdh lets go at a falling clock edge, and the first
+decision is -1. The DC input is decoded from the first 128 decisions with the exact weights
+of the loop from that state, whose worst error on the ideal loop over ±0.75 of full scale is
+0.592 mV (tests/test_decode.py).
 
-The open QFG gates rest up to 93 mV beyond their rails, in the direction that
-keeps the switch off, because the switch terminals move while the gate floats.
-
-The power-down current is 2.11 nA at tt (signoff sim pd_current at tt); the specification
-holds it at fast only. At the slow corner the OTA1 common-mode loop in phase 2 dips to about
--185 degrees near 10 kHz with 16 dB of gain, and the loop bench refuses to read a margin
-from it.
-
-With VDD ramped before VDDH (`make supply-order`, signoff sim wakeup with vdd_first=1 on
-commit 64aac47, schematic) the modulator woke in 27.7 us at slow and 35.9 us at fast, the
-same as in the normal order, with the open gates 81.5 and 84.7 mV beyond their rails in the
-off direction (gate_rest stays missed, as in the normal order). The first netlists woke in
-36.5 and 43.4 us.
-
-### QFG switch revision
-
-The QFG switch now refreshes its PMOS gate from pdb, a VDD-level complement of pd, and each
-OTA1 summing node carries 300 fF to vss. The figures below come from `signoff sim
-signoff/segdom.toml BENCH --corner CORNER` on the schematic netlists of this revision, not
-yet from CI. delivered_linearity, summing_min, phase_gap, hv_oxide, hv_oxide_clockgen,
-gate_rest and trim_injection are the project's own rows.
-
-| row | limit | tt | slow | fast | bench |
-|---|---|---|---|---|---|
-| sampling_linearity | at most 100 uV (slow only) | 0.079 | 0.060 | 0.122 | qfg_line |
-| delivered_linearity | at most 100 uV | 19.131 | 17.482 | 58.079 | qfg_line |
-| summing_min | at least 0.02 V | 0.0546 | 0.0456 | 0.0648 | qfg_line |
-| phase_gap | at least 2 (slow only) | 1.770 | 2.390 | 1.417 | qfg_line |
-| hv_oxide | at most 3.3 V | 2.213 | 2.070 | 2.333 | hv_oxide |
-| hv_oxide_clockgen | at most 3.3 V | 3.300 | 3.000 | 3.600 | hv_oxide |
-| power | at most 5 uW (tt only) | 2.978 | | | power (VDD 2.403, VDDH 0.574) |
-| ota1_dm_phase_margin | at least 60 deg | 98.67 | 107.98 | 81.87 | ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 78.03 | 75.40 | 65.88 | ota1_loop |
-| wakeup | at most 100 us | 34.603 | | | wakeup |
-| gate_rest | at most 50 mV | 98.527 | | | wakeup |
-| trim_injection | at most 5 % | 0.029 | | | trim without mismatch |
-
-sampling_linearity is read between the top-plate and bottom-plate switch openings
-(doc/failures/sampling-linearity.md). hv_oxide_clockgen is missed at fast by clockgen's
-XN19, whose gate is on pdhb (doc/failures/clockgen-oxide.md). gate_rest stays missed in
-the off direction: the input switch's NMOS gate rests 98.5 mV below vss.
-
-| qfg_line figure | tt | slow | fast |
-|---|---|---|---|
-| on-resistance at 0.10, 0.55 and 1.00 V (kohm) | 2.492, 2.567, 2.781 | 2.685, 2.998, 3.569 | 2.476, 2.438, 2.440 |
-| phase 1d falling to input switch open (ns) | 2.390 | 2.983 | 2.176 |
-| phase 1d falling to phase 2 rising (ns) | 4.230 | 7.129 | 3.084 |
+A positive gate_rest is how far an open QFG gate rests toward on. The switch on-resistance
+at the slow corner is 2.65, 2.94 and 3.51 kohm at 0.10, 0.55 and 1.00 V (qfg_line), and the
+coupling ratio of the input switch on the extracted core is 0.50 (NMOS) and 0.54 (PMOS) at
+fast (hv_oxide), below the 0.6 of the schematic because the drawn gate nodes carry about
+3 fF of wiring. The crossings of process, supplies, temperature and passives are in
+doc/crossings.md.
 
 ## Blocks
 
@@ -159,36 +116,33 @@ build/segdom-long.toml, a copy of the configuration with every time-out twenty t
 
 ## Simulation time
 
-The whole-modulator records set the CI time. CPU and time points for each running cycle,
-from ngspice rusage over twelve running cycles (33.3 to 127 us) of the conversion deck with
-a 0.6 V input, run outside signoff with its corner libraries (doc/failures/solver-stalls.md
-has every run):
+The whole-modulator records set the CI time. Points and Newton iterations for each running
+cycle come from ngspice rusage over 17 running cycles (46 to 179 us) of the conversion deck
+with a 0.6 V input, run outside signoff with its corner libraries; CPU a cycle moves by a
+third with the load of the machine, so the points and iterations are the figures to compare
+(doc/failures/solver-stalls.md has every run):
 
 | netlist and options | corner | CPU a cycle | accepted, rejected points a cycle |
 |---|---|---|---|
 | first netlists, gear, reltol 1e-4, chgtol 1e-16, TMAX 50 ns | tt | about 40 s | 2177, 843 |
 | timer clockgen, same options | tt, slow, fast | 24.0, 24.0, 21.2 s | 1661 to 1704, 578 to 617 |
 | timer clockgen, reltol 3e-4, chgtol 1e-15, KLU, TMAX 50 ns (the conversion deck) | tt, slow, fast | 12.3, 13.4, 11.6 s | 711 to 767, 246 to 278 |
+| clock-edge release of the presets, schematic core, conversion deck | tt, slow, fast | 9.95, 10.31, 9.42 s | 710 to 766, 244 to 282 |
+| drawn core, Magic's extraction, conversion deck | tt, slow, fast | 12.66, 13.15, 11.91 s | 726 to 788, 257 to 287 |
+| drawn core, reduced extraction, conversion deck | slow | 11.02 s (same round as the line above) | 789, 287 |
 
 With the conversion deck's options the bits and both integrator outputs equal those of the
-reference options at each corner over those cycles. A whole conversion record (wake-up and
-128 cycles, 1054 us) took 1638 to 1707 s of CPU at tt with five runs sharing the machine
-(signoff sim conversion at tt). Looser options (reltol 5e-4, TMAX 100 or 200 ns) reached 7.6
-to 9.3 s a cycle at tt but stopped at slow or let an integrator jump, so the 10 s aim is not
-met yet. The solver still stops in some records ("Timestep too small", doc/failures/solver-stalls.md):
-in CI two of the three fast records stopped, and the conversion row stands in signoff/pending.
+reference options at each corner over those cycles, within 0.12 mV. The drawn core costs
+about a quarter more CPU a Newton iteration than the schematic (every cap_cmim unit has its
+own inner node, and Magic gives one device a finger); the exact reduction that the benches
+simulate takes a sixth of that back. The 10 s aim is not met on the drawn core
+(simulation_cost in signoff/pending). Looser options (reltol 5e-4, TMAX 100 or 200 ns) let
+an integrator jump or a latch flip and are not used.
 
-The whole `.ci/run` on a clean clone of commit 64aac47 (8 cores) took 46 min 20 s of wall
-time and 344 min of CPU, of which `signoff run` spent 2779 s in its spec check, and ended in
-SIGNOFF OPEN: every item that failed is on the pending list, and conversion_tt is met. The
-run before it, of commit fcd2dcd, took 49 min 41 s and 369 min of CPU. Analysis time of each
-conversion record in the run of 64aac47 (ngspice "Total analysis time"), all eight cores busy:
-
-| record | tt | slow | fast |
-|---|---|---|---|
-| -0.6 V | 1413 s | 1528 s | stopped at 771.5 us after 1026 s |
-| 0.05 V | 1478 s | 1609 s | stopped at 22.0 us after 18 s |
-| 0.6 V | 1443 s | 1526 s | 1390 s |
-
-The trim searches, wakeup, power, qfg_line, pd_current and the loop benches ran after the
-conversion records and set the rest of the wall time.
+In the `.ci/run` of commit 04fd68a on a clean clone (8 cores) all nine conversion records
+started together with the first trim sample. The records that ran to the end took 2151 to
+2230 s of CPU at slow, 2075 s at tt and 2007 s at fast (ngspice "Total analysis time", about
+16 s a cycle with ten jobs on eight cores), with 770 accepted and 280 rejected points a
+cycle at slow. Three records stopped with "Timestep too small" (signoff/pending). signoff/
+integrator1.toml ended SIGNOFF PASS beside it. The run had not ended when this session
+closed, so its wall time and the verdict of signoff/segdom.toml are not recorded here.

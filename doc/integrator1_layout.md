@@ -84,8 +84,14 @@ wiring keeps them apart as follows.
 schematic are built by `make layout` first, since signoff builds neither. The checked
 schematic (build/lvs/integrator1_core.spice) is the core with its children less their
 estimated wire loads, because LVS refuses the ideal capacitors of the schematic and the
-extraction supplies the real loads. In signoff/segdom.toml the core is simulated from the
-same extraction.
+extraction supplies the real loads. signoff/integrator1.toml simulates Magic's extraction
+itself. In signoff/segdom.toml the whole-modulator benches simulate its exact reduction
+(`make extraction`, layout/reduce_extraction.py): the dummies with both plates on vss are
+dropped and the fingers of each transistor are joined into one device with the summed width,
+junction areas and perimeters, while every wiring capacitance stays. That costs about a
+sixth less CPU for each Newton iteration (2.99 against 3.56 ms at slow in runs of the
+conversion deck started together, commit b84ebe9) with the same bits and integrator outputs
+within 0.12 mV of the reference options.
 
 | item | figure | source |
 |---|---|---|
@@ -107,14 +113,17 @@ qfg_line at tt comes from `signoff sim signoff/segdom.toml qfg_line --corner tt 
 |---|---|---|
 | trim_injection | 1.726 % (-22.112 mV at code -15, +22.164 mV at +15) | at most 5 % |
 | offset at code 0, no mismatch | 0.006 mV | |
-| delivered_linearity at tt | 2757.1 uV | at most 100 uV, missed |
+| delivered_linearity at tt | 2757.1 uV with the first fit, 19.1 uV with the present one | at most 100 uV |
 | summing_min at tt | 0.0977 V | at least 0.02 V |
 | sampling_linearity at tt | 3.0 uV | |
 
 On the first wiring of the core the trim bench read 30.5 % and 4.679 mV
-(doc/failures/drawn-trim-injection.md). delivered_linearity is missed by the first and last
-steps of the staircase, the only ones without an input change, and read 3462.3 uV on the
-first wiring as well (doc/failures/drawn-delivered-linearity.md).
+(doc/failures/drawn-trim-injection.md). delivered_linearity first missed by the first and
+last steps of the staircase, the only ones without an input change; qfg_line now fits the
+input change and the integrator output as linear terms (doc/failures/drawn-delivered-linearity.md).
+These figures were read with the amplifiers of commit 9216328, which were taken back
+(doc/failures/ota-output-swing.md); the present netlist reads delivered_linearity at 19.1,
+6.6 and 117.7 uV at tt, slow and fast.
 
 ## Known limits
 
@@ -133,4 +142,4 @@ first wiring as well (doc/failures/drawn-delivered-linearity.md).
 - OTA1 and the trim rows are wired in channels with side trunks, which is not compact. The
   capacitor array is about a third of the area.
 - In the extracted core MOS devices are renumbered, so a bench can no longer probe an OTA1
-  device current by name (benches/wakeup.sp reads the OTA1 tail current that way).
+  device current by name; benches/wakeup.sp reads the bias lines ib1 and ib2 by voltage.

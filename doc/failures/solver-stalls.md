@@ -197,3 +197,42 @@ clock edges. The release flip-flop now samples the timer capacitor at each falli
 edge, so pdh lets go at a clock edge, where the PULSE breakpoint of the clock makes the
 solver take short steps, and the chain of gates that squared up the slow ramp is gone.
 TMAX stays at 50 ns.
+
+## Fifth round: the drawn core
+
+With the core simulated from its extraction a running cycle got dearer: 3.5 to 3.7 ms a
+Newton iteration against 2.7 to 2.9 ms on the schematic, for the same 3400 to 3700
+iterations a cycle, because every cap_cmim unit brings its own series resistor and inner
+node, the array's 94 dummies among them, and the multi-finger devices come out of Magic one
+device a finger. The exact reduction of the extraction (doc/integrator1_layout.md) takes a
+sixth of that back. Measured on the conversion deck, 17 running cycles from 46 us, each run
+once, with the load of the machine changing between rounds:
+
+| netlist (commit) | tt | slow | fast |
+|---|---|---|---|
+| schematic, sy2 clockgen (before b84ebe9) | 9.95 s, 736 + 253 points | 10.31 s, 766 + 282 | 9.42 s, 710 + 244 |
+| Magic's extraction of the core (b84ebe9 before the reduction) | 12.66 s, 754 + 263 | 13.15 s, 788 + 287 | 11.91 s, 726 + 257 |
+| reduced extraction, slow only (same round) | | 11.02 s, 789 + 287 | |
+| reduced extraction with the amplifiers of 9216328 (cost3) | 12.29 s, 754 + 252 | 13.72 s, 797 + 289 | 11.88 s, 724 + 258 |
+
+The same reduced slow deck read 11.02 s a cycle in one round and 14.80 s in a later one,
+run beside the present netlist at 15.39 s, so CPU a cycle moves by a third with the state of
+the machine, and the points and iterations a cycle are the figures to compare. With a
+drawn core the 10 s aim is not reached; it stays listed as simulation_cost.
+
+In the wake-up record at the slow corner the solver stopped at a rising clock edge (80.08 us,
+"Timestep too small" on vcm) with the amplifiers of 9216328, and ran to the end with 2 ns
+clock edges or with the first amplifiers. The conversion deck's options stopped it at
+103.5 us instead. The benches keep 5 ns edges with the first amplifiers.
+
+## Sixth round: the CI run of 04fd68a
+
+Three of the nine conversion records stopped with "Timestep too small" on vcm: tt with 0.05 V
+at 3.08 us, while VDD ramps, tt with -0.6 V at 662.1 us and fast with -0.6 V at 130.9 us. The tt stop comes back in
+seconds (signoff sim conversion --corner tt --at vin_dc=0.05 --at cycles=0). Saved from
+2.95 us with a 10 ns TMAX, the same deck ran through, and at 3.08 us the level shifters of
+all seven QFG drivers were flipping together as VDD came up (their y nodes falling from 2.8
+to 2.7 V in 10 ns), slowly, because the pull-downs see a VDD that is still low; the drivers'
+pull-downs were lengthened to the rated 0.6 um in this revision. Not yet fixed: the next
+steps are a level shifter held in a defined state by pdb while VDD ramps, so that it does not
+flip during the ramp, and a look at the edges where the tt and fast records with -0.6 V stopped.
