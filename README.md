@@ -35,21 +35,24 @@ notes record.
 | conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | stopped at 662.1 us | 0.738 | stopped at 130.9 us | CI, conversion |
 | conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | stopped at 3.08 us | 0.172 | 0.172 | CI, conversion |
 | conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | CI, conversion |
-| sampling_linearity | at most 100 uV | 3.0 | 7.5 (Magic's extraction, CI: 7.54) | 4.7 | extracted core, qfg_line (signoff/integrator1.toml in CI) |
-| delivered_linearity (project) | at most 100 uV | 19.1 | 6.6 | 117.7 | extracted core, qfg_line |
-| summing_min (project) | at least 0.02 V | 0.097 | 0.087 | 0.110 | extracted core, qfg_line |
+| sampling_linearity | at most 100 uV | 3.0 | 7.5 (Magic's extraction: 7.54) | 4.7 | CI, extracted core, qfg_line (both configurations) |
+| delivered_linearity (project) | at most 100 uV | 19.1 | 6.6 | 117.7 | CI, extracted core, qfg_line |
+| summing_min (project) | at least 0.02 V | 0.097 | 0.087 | 0.110 | CI, extracted core, qfg_line |
 | phase_gap (project) | at least 2 at slow | | 2.15 | | extracted core, qfg_line |
 | ota1_dm_phase_margin | at least 60 deg | 86.2 | 102.3 | 69.6 | schematic, ota1_loop |
 | ota1_cm_phase_margin | at least 45 deg | 71.0 | 79.3 | 55.5 | schematic, ota1_loop |
 | ota2_dm_phase_margin | at least 60 deg | 81.3 | 100.7 | 63.6 | schematic, ota2_loop |
 | ota2_cm_phase_margin | at least 45 deg | 97.0 | 113.3 | 80.5 | schematic, ota2_loop |
 | ota1_saturation (project) | at least 0 mV at slow | | -9.9 | | schematic, ota1_loop |
-| wakeup | at most 100 us | 28.7 | 26.2 | 35.2 | extracted core, wakeup |
+| wakeup | at most 100 us | 28.7 | 26.1 | 35.2 | CI, extracted core, wakeup |
 | wakeup_from_vdd (project) | at most 100 us | 28.7 | no operating point | 35.2 | extracted core, wakeup |
 | gate_rest (project) | -600 to 50 mV | 28.5 | 27.1 | 34.8 | extracted core, wakeup |
-| hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | | | 2.12, 1.33 | extracted core, hv_oxide (commit 05bd355 with the reduced core) |
-| pd_current | at most 50 nA | | | 46.6 | schematic and extracted core, pd_current |
-| trim_injection (project) | at most 5 % | 1.73 | | | extracted core, trim without mismatch (amplifiers of 9216328) |
+| hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | 2.02, 1.21 | 1.90, 1.09 | 2.12, 1.33 | CI, extracted core, hv_oxide |
+| pd_current | at most 50 nA | | | 46.6 | CI, pd_current |
+| trim_injection (project) | at most 5 % | 1.744 | | | CI, extracted core, trim without mismatch |
+| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.704 to 0.652 (9 samples; sample 7 stopped) | | | CI, extracted core, trim |
+| trim_repeat (project) | at most 10 uV | 0 (9 samples) | | | CI, trim |
+| power | at most 5 uW | 2.32 | | | CI (VDD 1.72, VDDH 0.60) |
 
 Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
 both integrators at zero charge until pdh lets go at a falling clock edge, and the first
@@ -143,6 +146,8 @@ In the `.ci/run` of commit 04fd68a on a clean clone (8 cores) all nine conversio
 started together with the first trim sample. The records that ran to the end took 2151 to
 2230 s of CPU at slow, 2075 s at tt and 2007 s at fast (ngspice "Total analysis time", about
 16 s a cycle with ten jobs on eight cores), with 770 accepted and 280 rejected points a
-cycle at slow. Three records stopped with "Timestep too small" (signoff/pending). signoff/
-integrator1.toml ended SIGNOFF PASS beside it. The run had not ended when this session
-closed, so its wall time and the verdict of signoff/segdom.toml are not recorded here.
+cycle at slow. Three records stopped with "Timestep too small", and so did mismatch sample 7 of the trim
+search at the pdh edge (signoff/pending). The spec check of signoff/segdom.toml took 3105 s
+and read 18 of its 32 items as passed, with errors on those four runs, so the run does not
+end green; signoff/integrator1.toml ended SIGNOFF PASS beside it. The run had not ended when
+this session closed, so its wall time and final verdict line are not recorded here.

@@ -236,3 +236,7 @@ to 2.7 V in 10 ns), slowly, because the pull-downs see a VDD that is still low; 
 pull-downs were lengthened to the rated 0.6 um in this revision. Not yet fixed: the next
 steps are a level shifter held in a defined state by pdb while VDD ramps, so that it does not
 flip during the ramp, and a look at the edges where the tt and fast records with -0.6 V stopped.
+
+The same run's trim search stopped on mismatch sample 7 at 21.49 us, at the falling clock
+edge where pdh lets go (its 3.3 V swing is the largest edge in the circuit), with the
+conversion deck's options that the trim bench now uses. The other nine samples ran.
