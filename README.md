@@ -24,8 +24,9 @@ signoff/segdom.toml simulates it from the exact reduction of its extraction, cap
 only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
 are not met stand in signoff/pending.
 
-The `.ci/run` of commit 04fd68a on a clean clone did not finish within this session; what it
-had read is marked CI below. The other figures are from `signoff sim signoff/segdom.toml
+The `.ci/run` of commit 04fd68a on a clean clone ended SIGNOFF FAIL for signoff/segdom.toml,
+because four records stopped in the solver (see Simulation time); what it read is marked CI
+below. The other figures are from `signoff sim signoff/segdom.toml
 BENCH --corner C` on the netlist of 04fd68a (qfg_line, ota2_loop) or on 9533151 with the
 amplifiers and cmfb that 04fd68a restored (wakeup, ota1_loop, pd_current), as the failure
 notes record.
@@ -149,5 +150,6 @@ started together with the first trim sample. The records that ran to the end too
 cycle at slow. Three records stopped with "Timestep too small", and so did mismatch sample 7 of the trim
 search at the pdh edge (signoff/pending). The spec check of signoff/segdom.toml took 3105 s
 and read 18 of its 32 items as passed, with errors on those four runs, so the run does not
-end green; signoff/integrator1.toml ended SIGNOFF PASS beside it. The run had not ended when
-this session closed, so its wall time and final verdict line are not recorded here.
+end green: signoff/segdom.toml ended SIGNOFF FAIL (its fault check passed, the circuit fault
+caught), and signoff/integrator1.toml ended SIGNOFF PASS beside it. The whole run took 59 min
+8 s of wall time and 390 min of CPU.
