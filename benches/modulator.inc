@@ -26,6 +26,7 @@ CINN vinn 0 2p
 * clk is high from a quarter period, so each period boundary falls in the middle of phase 2
 VCLK clk_source 0 pulse(0 {clk_level} {period/4} 5n 5n {period/2 - 5n} {period})
 RCLK clk_source clk 1k
+.include benches/breakpoints.inc
 VPD pd_source 0 pwl(0 {start_vdd*vdd} {max(vdd_start, 1p)} {start_vdd*vdd} {vdd_start + 2u} {vdd} {pd_release} {vdd} {pd_release + 10n} 0)
 RPD pd_source pd 1k
 
