@@ -7,13 +7,15 @@ from measure.decode import weighted_count
 from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.sinc3 import bits_from_levels
+from measure.steps import clock_edges, longest_edge_step
 
 FULL_SCALE = 0.9
+EDGE_WINDOW = 5e-9
 
 
 def main(folder):
     info = read_info(folder / "conversion_info.txt")
-    vin, vdd, _, cycles = need(info, "vin_dc", "vdd", "period", "cycles")
+    vin, vdd, period, cycles, delay, release = need(info, "vin_dc", "vdd", "period", "cycles", "clock_delay", "pd_release")
     cycles = int(cycles)
     table = read_table(folder / "conversion_waves.txt")
     times, dout, phase2 = column(table, "time"), column(table, "v(dout)"), column(table, "v(xdut.p2)")
@@ -29,6 +31,13 @@ def main(folder):
     print(f"ones = {sum(bits)}")
     print(f"decoded_mv = {decoded * 1e3:.4f}")
     print(f"error_mv = {abs(decoded - vin) * 1e3:.4f}")
+
+    # every accepted time point is in the record, so its steps are the solver's; the edges
+    # count from pd release, where the phases, the presets and the latch start to move
+    edges = [edge for edge in clock_edges(delay, period, times[-1]) if edge > release]
+    step, edge = longest_edge_step(times, edges, EDGE_WINDOW)
+    print(f"edge_step_ns = {step * 1e9:.4f}")
+    print(f"longest step after the clock edge at {edge * 1e6:.4f} us")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,8 @@ conversion: whole modulator converting a DC input from its reset state
 .csparam cycles={cycles}
 .csparam stop={pd_release + wake + (cycles + 1)*period}
 .csparam tmax={tmax}
+.csparam clock_delay={period/4}
+.csparam pd_release={pd_release}
 
 .control
 set wr_singlescale
@@ -23,7 +25,7 @@ set wr_vecnames
 save v(dout) v(xdut.p2)
 tran $&period $&stop 0 $&tmax uic
 rusage time totiter accept rejected
-echo "vin_dc $&vin_dc vdd $&vdd period $&period cycles $&cycles" > conversion_info.txt
+echo "vin_dc $&vin_dc vdd $&vdd period $&period cycles $&cycles clock_delay $&clock_delay pd_release $&pd_release" > conversion_info.txt
 wrdata conversion_waves.txt v(dout) v(xdut.p2)
 .endc
 .end

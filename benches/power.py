@@ -5,11 +5,12 @@ from pathlib import Path
 from measure import MeasureError
 from measure.current import delivered
 from measure.readers import column, need, read_info, read_table
+from measure.steps import clock_edges, longest_edge_step
 
 
 def main(folder):
-    vdd, vddh, period, start, cycles = need(
-        read_info(folder / "power_info.txt"), "vdd", "vddh", "period", "start", "cycles")
+    vdd, vddh, period, start, cycles, release = need(
+        read_info(folder / "power_info.txt"), "vdd", "vddh", "period", "start", "cycles", "pd_release")
     table = read_table(folder / "power_currents.txt")
     times = column(table, "time")
 
@@ -20,6 +21,9 @@ def main(folder):
     print(f"vdd_power_uw = {vdd_current * vdd * 1e6:.4f}")
     print(f"vddh_power_uw = {vddh_current * vddh * 1e6:.4f}")
     print(f"power_uw = {(vdd_current * vdd + vddh_current * vddh) * 1e6:.4f}")
+
+    edges = [edge for edge in clock_edges(period / 4, period, times[-1]) if edge > release]
+    print(f"edge_step_ns = {longest_edge_step(times, edges, 5e-9)[0] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ power: whole modulator converting, average supply power
 .csparam period={period}
 .csparam start={start}
 .csparam cycles={cycles}
+.csparam pd_release={pd_release}
 
 .control
 set wr_singlescale
@@ -14,7 +15,7 @@ set wr_vecnames
 save i(vdd) i(vddh)
 let stop = (start + cycles)*period + 1u
 tran 50n $&stop 0 50n uic
-echo "vdd $&vdd vddh $&vddh period $&period start $&start cycles $&cycles" > power_info.txt
+echo "vdd $&vdd vddh $&vddh period $&period start $&start cycles $&cycles pd_release $&pd_release" > power_info.txt
 wrdata power_currents.txt i(vdd) i(vddh)
 .endc
 .end

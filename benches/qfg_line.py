@@ -7,9 +7,12 @@ from measure.charge import delivered_linearity
 from measure.edges import crossings, delays, fall_middles, gap_middles
 from measure.linefit import line_fit
 from measure.readers import column, interpolate, need, read_info, read_table
+from measure.steps import clock_edges, longest_edge_step
 
 LEVELS = 19
 LOAD = 100e3
+PERIOD = 7.8125e-6
+PD_RELEASE = 6e-6
 
 
 def main(folder):
@@ -92,6 +95,9 @@ def main(folder):
         if current <= 0:
             raise MeasureError(f"switch {index} carries no current at {middle:g} s")
         print(f"ron_{label}_kohm = {(level('ra') - level('rb')) / current / 1e3:.3f}")
+
+    edges = [edge for edge in clock_edges(PERIOD / 4, PERIOD, times[-1]) if edge > PD_RELEASE]
+    print(f"edge_step_ns = {longest_edge_step(times, edges, 5e-9)[0] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

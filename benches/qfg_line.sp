@@ -56,8 +56,10 @@ RINN vinn_source vinn 1k
 CINN vinn 0 2p
 
 * CLOCK AND POWER-DOWN
-VCLK clk_source 0 pulse(0 {vdd} 1.953125u 5n 5n 3.90125u 7.8125u)
+.param period=7.8125u
+VCLK clk_source 0 pulse(0 {vdd} {period/4} 5n 5n {period/2 - 5n} {period})
 RCLK clk_source clk 1k
+.include benches/breakpoints.inc
 VPD pd_source 0 pwl(0 0 2u 0 4u {vdd} 6u {vdd} 6.01u 0)
 RPD pd_source pd 1k
 

@@ -7,8 +7,11 @@ from benches.session import Session, SessionError
 from measure import MeasureError
 from measure.drift import drift_per_cycle, input_offset
 from measure.readers import column, interpolate, read_table
+from measure.steps import clock_edges, longest_edge_step
 
 PERIOD = 7.8125e-6
+PD_RELEASE = 6e-6
+EDGE_WINDOW = 5e-9
 FIRST_CYCLE = 5
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 4
@@ -38,6 +41,7 @@ class Bench:
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
         self.runs = 0
+        self.edge_step = 0.0
 
     def offset(self, code):
         """Input-referred offset in volts measured as drift with this signed trim code."""
@@ -55,6 +59,8 @@ class Bench:
         table = read_table(self.folder / name)
         times = column(table, "time")
         difference = [p - n for p, n in zip(column(table, "v(outp)"), column(table, "v(outn)"))]
+        edges = [edge for edge in clock_edges(PERIOD / 4, PERIOD, times[-1]) if edge > PD_RELEASE]
+        self.edge_step = max(self.edge_step, longest_edge_step(times, edges, EDGE_WINDOW)[0])
 
         # pd falls at 6 us and the presets let go 14 to 16 us later, so the first integration
         # is in cycle 3; the output holds in phase 1, sampled in its middle, half a period into a cycle
@@ -124,6 +130,7 @@ def main(folder):
             print(f"offset_nominal_mv = {zero * 1e3:.4f}")
             print(f"injection_error_pct = {worst * 100:.3f}")
         print(f"runs = {bench.runs}")
+        print(f"edge_step_ns = {bench.edge_step * 1e9:.4f}")
     finally:
         bench.close()
 
