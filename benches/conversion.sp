@@ -1,14 +1,16 @@
 conversion: whole modulator converting a DC input from its reset state
 * The record must hold the first 128 phases 2 after wake-up: pdh lets go about 15 us after
 * pd falls and phase 1 starts at the next rising clock edge, so 40 us covers the wake-up.
-.param cycles=128 pd_release=6u clk_level={vdd} wake=40u tmax=50n
+.param cycles=128 pd_release=6u clk_level={vdd} wake=40u tmax=100n
 .include benches/modulator.inc
 
 * SOLVER
-* Looser than the project's options, and checked against them over twelve running cycles
-* at tt, slow and fast with the same bits and integrator outputs (doc/failures/solver-stalls.md).
-* reltol 5e-4, or a TMAX of 100 ns, let an integrator jump or the solver stall.
-.option reltol=3e-4 chgtol=1e-15 klu
+* Looser than the project's options. With the clock-edge breakpoints in place they give the
+* same bits as the project's options over 14 phases 2 at -0.6 V at tt, slow and fast, with
+* both integrator outputs within 0.16 mV and no drift between them
+* (doc/failures/solver-stalls.md, seventh round). TMAX 200 ns let OTA1 drift by 15 uV a cycle
+* at fast.
+.option reltol=1e-3 chgtol=1e-15 klu
 
 .csparam vin_dc={vin_dc}
 .csparam vdd={vdd}
