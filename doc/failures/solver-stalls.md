@@ -240,3 +240,54 @@ flip during the ramp, and a look at the edges where the tt and fast records with
 The same run's trim search stopped on mismatch sample 7 at 21.49 us, at the falling clock
 edge where pdh lets go (its 3.3 V swing is the largest edge in the circuit), with the
 conversion deck's options that the trim bench now uses. The other nine samples ran.
+
+## Seventh round: the cause, and breakpoints at the clock edges
+
+The stops of the first three landings have one cause. When a Newton attempt fails,
+ngspice 45 retries the shorter step from the failed attempt's last iterate, not from the
+last accepted point. A long step across a regenerative event (a latch deciding, a level
+shifter flipping) fails Newton, the iterate diverges past about 1e7 V, the compiled PSP
+models return NaN there, and every retry starts from NaN until the step is too small. The
+node that ngspice names is only the first NaN unknown (vcm is the second unknown of the
+matrix because the bench's references come first). This is why every solver option of the
+six rounds above moved a stop instead of removing it: each moved the rounding of where a
+long step fell. Counting every Newton attempt of the PSP models on copies of the decks
+showed about 3.3 hard attempts a running cycle (15 to 98 iterations, iterates up to 1 kV),
+all within 5 ns after a clock edge on 2 to 5 ns steps; the fast stop at 130.9 us was the
+one of them that diverged (the comparator deciding about 1.4 ns after the clock fell). The
+stop during the VDD ramp is the other kind: the seven driver level shifters came up the
+wrong way with VDDH ramping and VDD off, and flipped together as VDD rose on a 25 ns step.
+
+Two remedies are in the product now. Every whole-modulator deck (conversion, trim, wakeup,
+power, qfg_line, hv_oxide) includes benches/breakpoints.inc, three pulse sources that drive
+only their own nodes and put corners 0.5, 1, 2, 4, 6 and 8 ns after every clock edge, so
+no step near the edges is long enough to carry Newton across a decision; every level
+shifter on VDDH has a power-up state that needs no VDD (doc/failures/driver-power-up.md).
+Each record prints its longest accepted step taken within 5 ns after a clock edge from pd
+release on, held at 1 ns by project rows.
+
+With the breakpoints in place, the looser options that once let an integrator jump or a
+latch flip were tried again. Each run is the conversion deck with -0.6 V from its reset
+state to 140 us (14 phases 2, 12 running cycles from 46 us), on the netlist of 5df0760,
+outside signoff with its corner libraries (/tmp runs ref, e, b, c and d). The reference
+is the project's options with KLU. "Bits" compares the 14 decisions, and the outputs are
+the largest difference of each integrator's differential output at the end of every phase 2.
+Points and Newton iterations are for each running cycle (rusage at 46 us and at the end);
+the machine was loaded by other runs, so CPU is given from the iterations at the 3.7 ms an
+iteration measured on an idle run.
+
+| run | reltol, TMAX | corner | accepted, rejected points | iterations | bits | OTA1, OTA2 output difference (mV) |
+|---|---|---|---|---|---|---|
+| ref | 1e-4, 50 ns (chgtol 1e-16) | tt, slow, fast | 1691, 588 (tt); 1595, 556 (fast) | 6966 (tt), 6570 (fast) | reference | reference |
+| e | 3e-4, 50 ns (the deck until now) | tt, slow, fast | 793 to 815, 231 to 264 | 3273 to 3617 | same | 0.004, 0.010 at most |
+| b | 5e-4, 200 ns | tt, slow, fast | 549 to 596, 198 to 219 | 2667 to 2935 | same | 0.67, 1.57 at fast |
+| c | 1e-3, 200 ns | tt, slow, fast | 417 to 456, 129 to 167 | 2080 to 2317 | same | 0.78, 1.83 at fast |
+| d | 1e-3, 100 ns | tt, slow, fast | 454 to 494, 124 to 151 | 2062 to 2309 | same | 0.11, 0.16 at fast |
+
+None of these runs stopped, including e at fast, which had stopped at 130.9 us in CI
+without the breakpoints. With TMAX 200 ns (b and c) OTA1's output at fast drifted from the
+reference by about 15 uV a cycle, 60 uV input-referred, which a decoded DC input would carry
+as an error; with 100 ns (d) the difference stays within 0.11 mV and does not grow. The
+conversion deck now uses d: reltol 1e-3, chgtol 1e-15, KLU and TMAX 100 ns, about 37% fewer
+Newton iterations a cycle than e. The longest step within 5 ns after an edge was 0.51 to
+0.58 ns in every run with the breakpoints (0.27 to 0.44 ns with the reference options).
