@@ -251,8 +251,8 @@ models return NaN there, and every retry starts from NaN until the step is too s
 node that ngspice names is only the first NaN unknown (vcm is the second unknown of the
 matrix because the bench's references come first). This is why every solver option of the
 six rounds above moved a stop instead of removing it: each moved the rounding of where a
-long step fell. Counting every Newton attempt of the PSP models on copies of the decks
-showed about 3.3 hard attempts a running cycle (15 to 98 iterations, iterates up to 1 kV),
+long step fell. A count of every Newton attempt of the PSP models on copies of the decks,
+made in the review of the third landing, showed about 3.3 hard attempts a running cycle (15 to 98 iterations, iterates up to 1 kV),
 all within 5 ns after a clock edge on 2 to 5 ns steps; the fast stop at 130.9 us was the
 one of them that diverged (the comparator deciding about 1.4 ns after the clock fell). The
 stop during the VDD ramp is the other kind: the seven driver level shifters came up the
@@ -269,7 +269,7 @@ release on, held at 1 ns by project rows.
 With the breakpoints in place, the looser options that once let an integrator jump or a
 latch flip were tried again. Each run is the conversion deck with -0.6 V from its reset
 state to 140 us (14 phases 2, 12 running cycles from 46 us), on the netlist of 5df0760,
-outside signoff with its corner libraries (/tmp runs ref, e, b, c and d). The reference
+outside signoff with its corner libraries, each run once. The reference
 is the project's options with KLU. "Bits" compares the 14 decisions, and the outputs are
 the largest difference of each integrator's differential output at the end of every phase 2.
 Points and Newton iterations are for each running cycle (rusage at 46 us and at the end);
