@@ -15,6 +15,14 @@ XML2 y inb vss vss sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMP1 x y vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP2 y x vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
+* POWER-UP STATE
+* With VDDH up before VDD neither pull-down can act, and y rises ahead of x. The capacitor
+* holds y near 0 while VDDH ramps, and the helper makes the y side a full inverter of x, so
+* the latch settles with x at VDDH and y at 0, its pd state. No capacitor goes on x, because
+* its rise ends phase 1 and sets the phase gap.
+XMH y x vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; several times MP2 at equal drive
+XCY y vss cap_cmim w=1.2u l=1.2u ; about 2.4 fF, y stays under 0.4 V during a 2 us ramp
+
 * OUTPUT INVERTERS
 * x is low while in is high, so hn = not x rises to vddh; hp = not y falls to vss
 XMN3 hn x vss vss sg13_hv_nmos w=0.7u l=0.6u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
