@@ -21,12 +21,14 @@ XMP2 y x vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * the latch settles with x at VDDH and y at 0, its pd state. No capacitor goes on x, because
 * its rise ends phase 1 and sets the phase gap.
 XMH y x vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; several times MP2 at equal drive
-XCY y vss cap_cmim w=1.2u l=1.2u ; about 2.4 fF, y stays under 0.4 V during a 2 us ramp
+XCY y vss cap_cmim w=1.2u l=1.2u ; about 2.4 fF, y peaks near 0.4 V in a 2 us ramp at slow
 
 * OUTPUT INVERTERS
-* x is low while in is high, so hn = not x rises to vddh; hp = not y falls to vss
-XMN3 hn x vss vss sg13_hv_nmos w=0.7u l=0.6u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XMP3 hn x vddh vddh sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+* x is low while in is high, so hn = not x rises to vddh; hp = not y falls to vss.
+* The hn inverter is skewed to trip low, so hn falls early in the slow rise of x after in
+* falls. That wins back what the helper and capacitor cost on the phase gap.
+XMN3 hn x vss vss sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP3 hn x vddh vddh sg13_hv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMN4 hp y vss vss sg13_hv_nmos w=0.7u l=0.6u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMP4 hp y vddh vddh sg13_hv_pmos w=1.25u l=0.5u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 
