@@ -31,7 +31,7 @@ PRESETS = {
 }
 
 # Left out as the specification's own exception, because they see VDDH: every hv device of
-# qfg_driver (XML1, XML2, XMP1, XMP2, XMN3, XMP3, XMN4, XMP4) and the pdh level shifter and
+# qfg_driver (XML1, XML2, XMP1, XMP2, XMH, XMN3, XMP3, XMN4, XMP4) and the pdh level shifter and
 # drivers of clockgen (XN10 to XN16, XP11 to XP16).
 
 

@@ -19,7 +19,7 @@ XMP2 y x vddh vddh sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd
 * With VDDH up before VDD neither pull-down can act, and y rises ahead of x. The capacitor
 * holds y near 0 while VDDH ramps, and the helper makes the y side a full inverter of x, so
 * the latch settles with x at VDDH and y at 0, its pd state. No capacitor goes on x, because
-* its rise ends phase 1 and sets the phase gap.
+* its rise opens the QFG switches after in falls and sets the phase gap.
 XMH y x vss vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; several times MP2 at equal drive
 XCY y vss cap_cmim w=1.2u l=1.2u ; about 2.4 fF, y peaks near 0.4 V in a 2 us ramp at slow
 
