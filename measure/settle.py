@@ -37,3 +37,17 @@ def latest(times_by_name):
         raise MeasureError("no settling times")
     name = max(times_by_name, key=lambda key: times_by_name[key])
     return name, times_by_name[name]
+
+
+def settled_since(moments, samples, target, tolerance, start):
+    """Time after start of the first sample from which every later sample is within tolerance of target."""
+    if len(moments) != len(samples) or not moments:
+        raise MeasureError("no samples")
+    if abs(samples[-1] - target) > tolerance:
+        raise MeasureError(f"last sample {samples[-1] - target:+.4g} from target, outside {tolerance:g}")
+    index = len(samples) - 1
+    while index > 0 and abs(samples[index - 1] - target) <= tolerance:
+        index -= 1
+    if moments[index] < start:
+        raise MeasureError("samples begin before the start")
+    return moments[index] - start

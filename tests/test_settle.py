@@ -2,7 +2,7 @@ import math
 import unittest
 
 from measure import MeasureError
-from measure.settle import settle_time_to_final, latest, settle_time
+from measure.settle import settle_time_to_final, latest, settle_time, settled_since
 
 
 def exponential(target, step, tau, start, stop=200e-6, points=4001):
@@ -49,6 +49,32 @@ class SettleToFinal(unittest.TestCase):
     def test_record_shorter_than_its_final_span_fails(self):
         with self.assertRaises(MeasureError):
             settle_time_to_final([0.0, 1.0], [0.0, 1.0], 1e-3, 0.5, 2.0)
+
+
+class SettledSince(unittest.TestCase):
+    def test_first_sample_of_the_last_stretch_inside_the_band(self):
+        moments = [10.0, 14.0, 18.0, 22.0, 26.0, 30.0]
+        samples = [0.70, 0.555, 0.60, 0.558, 0.545, 0.551]
+        self.assertAlmostEqual(settled_since(moments, samples, 0.55, 0.01, 4.0), 18.0)
+
+    def test_every_sample_inside_reads_the_first_sample(self):
+        self.assertAlmostEqual(settled_since([10.0, 14.0], [0.55, 0.552], 0.55, 0.01, 4.0), 6.0)
+
+    def test_from_below(self):
+        moments = [10.0, 14.0, 18.0]
+        self.assertAlmostEqual(settled_since(moments, [0.40, 0.535, 0.548], 0.55, 0.01, 4.0), 14.0)
+
+    def test_band_is_not_twice_as_wide(self):
+        # 15 mV off is outside a 10 mV band
+        self.assertAlmostEqual(settled_since([10.0, 14.0, 18.0], [0.565, 0.565, 0.55], 0.55, 0.01, 4.0), 14.0)
+
+    def test_last_sample_outside_or_no_samples_fails(self):
+        with self.assertRaises(MeasureError):
+            settled_since([10.0, 14.0], [0.55, 0.60], 0.55, 0.01, 4.0)
+        with self.assertRaises(MeasureError):
+            settled_since([], [], 0.55, 0.01, 4.0)
+        with self.assertRaises(MeasureError):
+            settled_since([10.0, 14.0], [0.55], 0.55, 0.01, 4.0)
 
 
 if __name__ == "__main__":
