@@ -48,7 +48,7 @@ crossings: $(CROSS) extraction
 	-$(SIGNOFF) sim $(CROSS) ota1_loop ota2_loop qfg_line hv_oxide wakeup pd_current \
 		--corner ff_low,ss_bcs,ff_wcs --out build/signoff/crossings
 
-# wake-up with VDD ramped before VDDH, at slow and fast; a missed row does not stop the second
+# power-up with VDD ramped before VDDH, at slow and fast; a missed row does not stop the second
 supply-order: extraction
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner slow --at vdd_first=1
 	-$(SIGNOFF) sim $(CONFIG) wakeup --corner fast --at vdd_first=1
@@ -75,11 +75,14 @@ build/lvs/integrator1_core.spice: $(CORE_SPICE)
 
 # Magic's extraction of the drawn core, then its exact reduction (shorted dummies dropped,
 # fingers joined) that the whole-modulator benches of signoff/segdom.toml simulate;
-# signoff/integrator1.toml judges the core on Magic's netlist itself
+# signoff/integrator1.toml judges the core on Magic's netlist itself. The wake-up from VDD
+# names the inner plate node of each core capacitor that it starts at VDD.
 extraction: layout
 	$(SIGNOFF) extract signoff/integrator1.toml integrator1_core
 	$(PYTHON) layout/reduce_extraction.py build/extracted/integrator1_core.spice \
 		build/extracted/integrator1_core.reduced.spice
+	$(PYTHON) -m benches.start_charge build/extracted/integrator1_core.reduced.spice benches/wakeup.sp \
+		build/extracted/integrator1_core.start.ic
 
 # picture for the documentation, drawn from the current GDS
 layout-picture: layout
