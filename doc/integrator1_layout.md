@@ -142,4 +142,4 @@ These figures were read with the amplifiers of commit 9216328, which were taken 
 - OTA1 and the trim rows are wired in channels with side trunks, which is not compact. The
   capacitor array is about a third of the area.
 - In the extracted core MOS devices are renumbered, so a bench can no longer probe an OTA1
-  device current by name; benches/wakeup.sp reads the bias lines ib1 and ib2 by voltage.
+  device current by name; benches/wakeup.sp reads the bias lines ib1, ib2 and cmbias by voltage.
