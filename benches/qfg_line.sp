@@ -107,9 +107,9 @@ CIB2 ib2 0 1p
 * three more switches on phase 1d, each passing about 1 uA into 100 kohm at 0.10, 0.55 and 1.00 V
 XDRR p1d hnr hpr vdd vddh 0 qfg_driver
 XPDB pd pdb vdd 0 inverter
-XSR1 ra1 rb1 hnr hpr pdh pdb vdd 0 qfg_switch
-XSR2 ra2 rb2 hnr hpr pdh pdb vdd 0 qfg_switch
-XSR3 ra3 rb3 hnr hpr pdh pdb vdd 0 qfg_switch
+XSR1 ra1 rb1 hnr hpr pd pdb vdd 0 qfg_switch
+XSR2 ra2 rb2 hnr hpr pd pdb vdd 0 qfg_switch
+XSR3 ra3 rb3 hnr hpr pd pdb vdd 0 qfg_switch
 VRA1 ra1 0 0.10
 VRA2 ra2 0 0.55
 VRA3 ra3 0 1.00

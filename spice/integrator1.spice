@@ -3,7 +3,7 @@
 
 * DRAWN CORE
 * OTA1, its QFG switches, Cs1, Ci1, the trim arrays and the summing-node presets
-XCORE vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pdh pdb vcmi trimlo trimhi
+XCORE vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pdb vcmi trimlo trimhi
 + tsign tsignb tmag0 tmag1 tmag2 tmag3 p1 p1d p2 p2d outp outn cmctl ibias pd vdd vss integrator1_core
 
 * COMMON-MODE FEEDBACK

@@ -1,7 +1,7 @@
-.subckt pdswitch a b pdh vss
+.subckt pdswitch a b pd vss
 
 * POWER-DOWN PRESET
-* pdh swings to VDDH, so the device is hv; gate at 0 in operation keeps it off
-* for anything between vss and vdd on either end
-XM1 a pdh b vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Both ends sit at vcmi, so a VDD-level gate drives 0.78 V at 1.08 V. The long channel keeps
+* the leakage of the off device small where the summing node dips in phase 2.
+XM1 a pd b vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends pdswitch

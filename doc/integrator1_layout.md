@@ -14,7 +14,7 @@ kit's PCells, and `make layout` writes build/gds/integrator1_core.gds.
 From the bottom up the block holds the OTA1 compensation (RZP, CCP, CCN, RZN), two NMOS and
 three PMOS rows of OTA1, the trim and top-plate switch rows, the summing-node presets, the
 capacitor array, and four rows of QFG switches. Every row is a mirror image about the
-vertical centre line, with the p half on the left. The block is 139 um by 280 um.
+vertical centre line, with the p half on the left. The block is 137 um by 280 um.
 
 - Cs1, Ci1 and the trim units are one 16 by 16 array of 10 fF cap_cmim units (2.53 um
   square) inside a ring of dummies. Cs1 : Ci1 : trim LSB is 20 : 80 : 1 units, so the
@@ -71,11 +71,12 @@ wiring keeps them apart as follows.
 |---|---|
 | vinp, vinn, vrefp, vrefn | QFG switch inputs |
 | hnin, hpin, hnq, hpq, hnqb, hpqb | QFG coupling capacitor drives |
-| pdh, pdb | QFG refresh and summing-node presets (pdb takes pdhb in integrator1 for now) |
+| pdb | QFG PMOS gate refresh, the VDD-level complement of pd |
 | vcmi, trimlo, trimhi | bench references |
 | tsign, tsignb, tmag0 to tmag3 | trim code, one sign input a side |
 | p1, p1d, p2, p2d | phases |
-| outp, outn, cmctl, ibias, pd | OTA1 |
+| outp, outn, cmctl, ibias | OTA1 |
+| pd | OTA1, the QFG NMOS gate refresh and the summing-node presets |
 | vdd, vss | supplies |
 
 ## Checks
