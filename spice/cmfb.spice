@@ -30,14 +30,18 @@ XS4N cmbias p2 bn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.
 XS4NP cmbias p2b bn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * POWER-DOWN PRESETS
-* pdh swings to VDDH, so these are hv devices; with pdh at 0 they stay off for any level up to vdd.
+* A VDD-level gate cannot pass vcm or cmbias at the slow corner, so these keep the VDDH-level
+* pdh and are hv. Conducting, they see pdh less the level they pass (3.05 V at 3.6 V).
 XP1 outp pdh vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP2 outn pdh vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP3 cmctl pdh cmbias vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP4 tp pdh vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP5 tn pdh vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP6 bp pdh cmbias vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP7 bn pdh cmbias vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The presets on the floating CMFB nodes are of minimum width, because the charge that they
+* inject as pdh falls lands on cmctl and moves the output common mode by about three times
+* the cmctl step.
+XP3 cmctl pdh cmbias vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP4 tp pdh vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP5 tn pdh vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP6 bp pdh cmbias vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XP7 bn pdh cmbias vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS
 XW1 cmctl vss cparasitic c=1f
