@@ -19,7 +19,8 @@ SWITCHES = {
 }
 
 # CMFB PRESETS
-# device, its drain and source nets; every gate is on pdh and every bulk on vss
+# device, its drain and source nets; every gate is on the VDDH-level pdh, because a VDD-level
+# gate cannot pass vcm or cmbias at the slow corner
 PRESETS = {
     "xp1": ("out1p", "vcm"),
     "xp2": ("out1n", "vcm"),
@@ -36,48 +37,57 @@ PRESETS = {
 
 
 def integrator_devices():
-    """Every other hv device of the first integrator: its gate node and its other terminals."""
+    """Every other hv device of the first integrator as (kind, gate, drain, source, bulk).
+
+    The refresh NMOS XRN has its gate on pd and the PMOS XRP on pdb, both VDD-level.
+    """
     devices = {}
     for switch, (a, b) in SWITCHES.items():
         gn, gp = f"xint.xcore.{switch}_gn", f"xint.xcore.{switch}_gp"
-        devices[f"xint.xcore.{switch}.xmn"] = (gn, [a, b, "0"])
-        devices[f"xint.xcore.{switch}.xmp"] = (gp, [a, b, "vdd"])
-        devices[f"xint.xcore.{switch}.xdn"] = ("0", [gn])
-        devices[f"xint.xcore.{switch}.xdp"] = ("vdd", [gp])
-        devices[f"xint.xcore.{switch}.xrn"] = ("pdh", [gn, "0"])
-        devices[f"xint.xcore.{switch}.xrp"] = ("xint.pdb", [gp, "vdd"])
-    for side in ("p", "n"):
-        devices[f"xint.xcore.xps{side}.xm1"] = ("pdh", [f"xint.xcore.sum{side}", "vcmi", "0"])
+        devices[f"xint.xcore.{switch}.xmn"] = ("n", gn, a, b, "0")
+        devices[f"xint.xcore.{switch}.xmp"] = ("p", gp, a, b, "vdd")
+        devices[f"xint.xcore.{switch}.xdn"] = ("n", "0", "0", gn, "0")
+        devices[f"xint.xcore.{switch}.xdp"] = ("p", "vdd", "vdd", gp, "vdd")
+        devices[f"xint.xcore.{switch}.xrn"] = ("n", "pd", gn, "0", "0")
+        devices[f"xint.xcore.{switch}.xrp"] = ("p", "xint.pdb", gp, "vdd", "vdd")
     for device, (drain, source) in PRESETS.items():
-        devices[f"xint.xcmfb.{device}"] = ("pdh", [drain, source, "0"])
+        devices[f"xint.xcmfb.{device}"] = ("n", "pdh", drain, source, "0")
     return devices
+
+
+def preset_devices():
+    """The summing-node presets, lv NMOS on pd."""
+    return {f"xint.xcore.xps{side}.xm1": ("n", "pd", f"xint.xcore.sum{side}", "vcmi", "0") for side in "pn"}
 
 
 def clockgen_devices():
     """The hv devices of clockgen outside its pdh level shifter and drivers."""
     return {
-        "xclk.xp5": ("xclk.pd_b", ["timer", "vdd"]),
+        "xclk.xp5": ("p", "xclk.pd_b", "timer", "vdd", "vdd"),
     }
 
 
 def main(folder):
-    vdd, vddh = need(read_info(folder / "hv_oxide_info.txt"), "vdd", "vddh")
+    vdd, vddh, settled, release = need(read_info(folder / "hv_oxide_info.txt"), "vdd", "vddh", "settled", "pd_release")
     table = read_table(folder / "hv_oxide_waves.txt")
     times = column(table, "time")
     waves = {key[2:-1].lower(): values for key, values in table.items() if key.lower().startswith("v(")}
 
-    # from the first phase 1 to the end of the record
-    starts = crossings(times, column(table, "v(p1)"), vdd / 2, rising=True)
+    # power-down once both supplies have settled, wake-up until the first phase 1, then running
+    starts = [at for at in crossings(times, column(table, "v(p1)"), vdd / 2, rising=True) if at > release]
     if len(starts) < 3:
         raise MeasureError(f"{len(starts)} phases 1 in the record, the bench runs four")
     start, stop = starts[0], times[-1]
+    windows = {"power-down": (settled, release), "wake-up": (release, start), "running": (start, stop)}
 
-    integrator, name = worst_oxide(times, waves, integrator_devices(), start, stop)
-    print(f"integrator_oxide_v = {integrator:.4f}")
-    print(f"worst in the integrator: {name}")
-    clock, name = worst_oxide(times, waves, clockgen_devices(), start, stop)
-    print(f"clockgen_oxide_v = {clock:.4f}")
-    print(f"worst in clockgen: {name}")
+    for label, devices in (("integrator", integrator_devices()), ("clockgen", clockgen_devices()),
+                           ("preset_lv", preset_devices())):
+        volts, name = worst_oxide(times, waves, devices, settled, stop)
+        print(f"{label}_oxide_v = {volts:.4f}")
+        print(f"worst of {label}: {name}")
+        for window, (begin, end) in windows.items():
+            volts, name = worst_oxide(times, waves, devices, begin, end)
+            print(f"  {window:10s} {volts:.4f} V at {name}")
 
     # COUPLING
     # gate step over driver step on the input switch, 20 ns before to 300 ns after each edge

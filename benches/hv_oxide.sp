@@ -1,7 +1,10 @@
-hv_oxide: voltage across the oxide of the hv devices of the first integrator, running
+hv_oxide: voltage across the oxide of the hv devices of the first integrator, power-down to running
 .include benches/references.inc
+.param settled=4u pd_release=6u
 .csparam supply={vdd}
 .csparam high_supply={vddh}
+.csparam settled={settled}
+.csparam pd_release={pd_release}
 
 * SUPPLIES
 VDD vdd 0 pwl(0 0 2u 0 4u {vdd})
@@ -19,7 +22,7 @@ CINN vinn 0 2p
 * CLOCK AND POWER-DOWN
 VCLK clk_source 0 pulse(0 {vdd} 1.953125u 5n 5n 3.90125u 7.8125u)
 RCLK clk_source clk 1k
-VPD pd_source 0 pwl(0 0 2u 0 4u {vdd} 6u {vdd} 6.01u 0)
+VPD pd_source 0 pwl(0 0 2u 0 {settled} {vdd} {pd_release} {vdd} {pd_release + 10n} 0)
 RPD pd_source pd 1k
 
 * DAC BITS
@@ -49,15 +52,15 @@ XLN2 out1n 0 cap_cmim w=5.72u l=5.72u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(vdd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
+save v(p1) v(vdd) v(pd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
 + v(xint.xcore.xsinp_gn) v(xint.xcore.xsinp_gp) v(xint.xcore.xsinn_gn) v(xint.xcore.xsinn_gp) v(xint.xcore.xsrpp_gn) v(xint.xcore.xsrpp_gp)
 + v(xint.xcore.xsrnn_gn) v(xint.xcore.xsrnn_gp) v(xint.xcore.xsrnp_gn) v(xint.xcore.xsrnp_gp) v(xint.xcore.xsrpn_gn) v(xint.xcore.xsrpn_gp)
 + v(xint.xcore.sump) v(xint.xcore.sumn) v(vcmi) v(out1p) v(out1n) v(vcm) v(cmbias) v(xint.cmctl)
 + v(xint.xcmfb.tp) v(xint.xcmfb.tn) v(xint.xcmfb.bp) v(xint.xcmfb.bn)
 + v(timer) v(xclk.pd_b) v(xint.hnin) v(xint.hpin)
 tran 10n 57.5u 0 50n uic
-echo "vdd $&supply vddh $&high_supply" > hv_oxide_info.txt
-wrdata hv_oxide_waves.txt v(p1) v(vdd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
+echo "vdd $&supply vddh $&high_supply settled $&settled pd_release $&pd_release" > hv_oxide_info.txt
+wrdata hv_oxide_waves.txt v(p1) v(vdd) v(pd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
 + v(xint.xcore.xsinp_gn) v(xint.xcore.xsinp_gp) v(xint.xcore.xsinn_gn) v(xint.xcore.xsinn_gp) v(xint.xcore.xsrpp_gn) v(xint.xcore.xsrpp_gp)
 + v(xint.xcore.xsrnn_gn) v(xint.xcore.xsrnn_gp) v(xint.xcore.xsrnp_gn) v(xint.xcore.xsrnp_gp) v(xint.xcore.xsrpn_gn) v(xint.xcore.xsrpn_gp)
 + v(xint.xcore.sump) v(xint.xcore.sumn) v(vcmi) v(out1p) v(out1n) v(vcm) v(cmbias) v(xint.cmctl)

@@ -56,7 +56,7 @@ notes record.
 | power | at most 5 uW | 2.32 | | | CI (VDD 1.72, VDDH 0.60) |
 
 Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
-both integrators at zero charge until pdh lets go at a falling clock edge, and the first
+both integrators at zero charge until they let go at a falling clock edge, and the first
 decision is -1. The DC input is decoded from the first 128 decisions with the exact weights
 of the loop from that state, whose worst error on the ideal loop over ±0.75 of full scale is
 0.592 mV (tests/test_decode.py).
@@ -72,14 +72,14 @@ doc/crossings.md.
 
 | block | file | role |
 |---|---|---|
-| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pdh (NMOS gate) and pdb (PMOS gate, VDD-level) |
+| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pd (NMOS gate) and pdb (PMOS gate), both VDD-level |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
 | clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer read by a flip-flop at falling clock edges for pdh, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB with power-down presets |
 | trim_array | spice/trim_array.spice | 4-bit 10 fF binary array, one per side, sign and magnitude |
 | comparator | spice/comparator.spice | SC level shifter, dynamic latch, SR latch |
-| bias | spice/bias.spice | pd-gated cascoded mirrors from the bench current, cmbias replica, timer current |
+| bias | spice/bias.spice | pd-gated cascoded mirrors from the bench current, four-unit cmbias mirror and replica, timer current |
 | topswitch, pdswitch, dacgate, inverter | spice/ | small switches and gates |
 | integrator1_core | spice/integrator1_core.spice, layout/integrator1.py | drawn core of the first integrator: OTA1, its QFG switches, Cs1, Ci1, trim arrays, top-plate switches and presets |
 | integrator1, integrator2, segdom | spice/ | parents, included by the benches |
@@ -90,16 +90,23 @@ adds 1.5 mV of input-referred offset per LSB.
 
 ## Power-down and wake-up
 
-pd holds every phase low and the comparator reset. pdh, pd shifted to VDDH, presets the
-summing nodes to vcmi, the OTA outputs to vcm and the CMFB capacitors to vcm against cmbias,
-and holds every QFG NMOS gate at its off rail; pdb, the VDD-level complement of pd, holds
-every QFG PMOS gate at its off rail and is 0 V while VDD is down. pd also holds a 0.44 pF
-timer capacitor in clockgen at VDD. After pd falls, a 20 nA unit of the bias discharges it,
-and a flip-flop reads the capacitor at each falling clock edge, so pdh lets go at the first
-falling edge after about 11 us, once the bias lines have settled. Phase 1 starts whole at
-the next rising edge. The comparator stays in reset through the first strobe, so the first
-decision of a conversion is always -1, and the integrators start from the zero charge of the
-presets. pd must be high while either supply ramps.
+pd holds every phase low and the comparator reset. In power-down every QFG gate rests at its
+off rail, so its refresh needs no VDDH: the NMOS gate refresh runs on pd and the PMOS refresh
+on pdb, the VDD-level complement of pd, which is 0 V while VDD is down. The summing-node
+presets to vcmi are lv NMOS on pd. The presets of the OTA outputs to vcm and of the CMFB
+capacitors to vcm against cmbias need more gate drive than VDD gives at slow, so they run on
+pdh, pd shifted to VDDH, and see 3.05 V gate to channel at fast.
+
+pd also holds a 0.44 pF timer capacitor in clockgen at VDD. After pd falls, a 20 nA unit of
+the bias discharges it, and a flip-flop reads the capacitor at each falling clock edge, so
+pdh lets go at the first falling edge after about 11 us (15.5 us after pd in the benches).
+Every bias line has settled by then. cmbias, the last, carries both CMFBs' preset nodes and
+has a mirror of four units, so it is within 3 mV of its final value 5.7 us after pd at slow.
+Phase 1 starts whole at the next rising edge. The comparator stays in reset through the first
+strobe, so the first decision of a conversion is always -1, and the integrators start from
+the zero charge of the presets. The summing nodes float from pd falling to the release, which
+keeps their differential charge, and their common mode rises by up to 30 mV as the OTA bias
+comes up. pd must be high while either supply ramps.
 
 ## Running
 

@@ -37,8 +37,9 @@ The clockgen figure is clockgen-oxide.md.
 The switch on-resistance from qfg_line at slow is 2.685, 2.998 and 3.569 kohm at 0.10, 0.55
 and 1.00 V (6.64 kohm at 1.00 V before the change).
 
-## Not covered
+## Power-down
 
-hv_oxide reads running cycles only. In power-down pdh sits at VDDH, so the NMOS refresh
-device XRN of each QFG switch, the summing-node presets and the CMFB presets hold VDDH on
-their gates against nodes at 0 to 0.55 V: up to 3.6 V gate to source on XRN at fast.
+hv_oxide then read running cycles only. In power-down pdh sat at VDDH, so the NMOS refresh
+device XRN of each QFG switch, the summing-node presets and the CMFB presets held VDDH on
+their gates against nodes at 0 to 0.55 V, up to 3.6 V gate to source on XRN at fast. The
+note "Power-down presets on VDDH and a release before cmbias had settled" has the fix.
