@@ -39,7 +39,7 @@ PRESETS = {
 def integrator_devices():
     """Every other hv device of the first integrator as (kind, gate, drain, source, bulk).
 
-    The refresh NMOS XRN has its gate on pd and the PMOS XRP on pdb, both VDD-level.
+    The refresh NMOS XRN has its gate on pre and the PMOS XRP on pdb, both VDD-level.
     """
     devices = {}
     for switch, (a, b) in SWITCHES.items():
@@ -48,7 +48,7 @@ def integrator_devices():
         devices[f"xint.xcore.{switch}.xmp"] = ("p", gp, a, b, "vdd")
         devices[f"xint.xcore.{switch}.xdn"] = ("n", "0", "0", gn, "0")
         devices[f"xint.xcore.{switch}.xdp"] = ("p", "vdd", "vdd", gp, "vdd")
-        devices[f"xint.xcore.{switch}.xrn"] = ("n", "pd", gn, "0", "0")
+        devices[f"xint.xcore.{switch}.xrn"] = ("n", "pre", gn, "0", "0")
         devices[f"xint.xcore.{switch}.xrp"] = ("p", "xint.pdb", gp, "vdd", "vdd")
     for device, (drain, source) in PRESETS.items():
         devices[f"xint.xcmfb.{device}"] = ("n", "pdh", drain, source, "0")
@@ -56,8 +56,8 @@ def integrator_devices():
 
 
 def preset_devices():
-    """The summing-node presets, lv NMOS on pd."""
-    return {f"xint.xcore.xps{side}.xm1": ("n", "pd", f"xint.xcore.sum{side}", "vcmi", "0") for side in "pn"}
+    """The summing-node presets, lv NMOS on pre."""
+    return {f"xint.xcore.xps{side}.xm1": ("n", "pre", f"xint.xcore.sum{side}", "vcmi", "0") for side in "pn"}
 
 
 def clockgen_devices():

@@ -1,6 +1,6 @@
 hv_oxide: voltage across the oxide of the hv devices of the first integrator, power-down to running
 .include benches/references.inc
-.param settled=4u pd_release=6u
+.param settled=4u pd_release=6u period=7.8125u
 .csparam supply={vdd}
 .csparam high_supply={vddh}
 .csparam settled={settled}
@@ -20,8 +20,9 @@ RINN vinn_source vinn 1k
 CINN vinn 0 2p
 
 * CLOCK AND POWER-DOWN
-VCLK clk_source 0 pulse(0 {vdd} 1.953125u 5n 5n 3.90125u 7.8125u)
+VCLK clk_source 0 pulse(0 {vdd} {period/4} 5n 5n {period/2 - 5n} {period})
 RCLK clk_source clk 1k
+.include benches/breakpoints.inc
 VPD pd_source 0 pwl(0 0 2u 0 {settled} {vdd} {pd_release} {vdd} {pd_release + 10n} 0)
 RPD pd_source pd 1k
 
@@ -35,10 +36,10 @@ RQB qb_source qb 1k
 
 * FIRST INTEGRATOR
 VTRIM trim 0 0
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset vdd vddh 0 clockgen
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pre timer latch_reset vdd vddh 0 clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd 0 bias
 XINT vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim trim trim trim trim
-+ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh 0 integrator1
++ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pre pd vdd vddh 0 integrator1
 CIB2 ib2 0 1p
 
 * SECOND-INTEGRATOR LOAD
@@ -52,7 +53,7 @@ XLN2 out1n 0 cap_cmim w=5.72u l=5.72u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(p1) v(vdd) v(pd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
+save v(p1) v(vdd) v(pd) v(pre) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
 + v(xint.xcore.xsinp_gn) v(xint.xcore.xsinp_gp) v(xint.xcore.xsinn_gn) v(xint.xcore.xsinn_gp) v(xint.xcore.xsrpp_gn) v(xint.xcore.xsrpp_gp)
 + v(xint.xcore.xsrnn_gn) v(xint.xcore.xsrnn_gp) v(xint.xcore.xsrnp_gn) v(xint.xcore.xsrnp_gp) v(xint.xcore.xsrpn_gn) v(xint.xcore.xsrpn_gp)
 + v(xint.xcore.sump) v(xint.xcore.sumn) v(vcmi) v(out1p) v(out1n) v(vcm) v(cmbias) v(xint.cmctl)
@@ -60,7 +61,7 @@ save v(p1) v(vdd) v(pd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vr
 + v(timer) v(xclk.pd_b) v(xint.hnin) v(xint.hpin)
 tran 10n 57.5u 0 50n uic
 echo "vdd $&supply vddh $&high_supply settled $&settled pd_release $&pd_release" > hv_oxide_info.txt
-wrdata hv_oxide_waves.txt v(p1) v(vdd) v(pd) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
+wrdata hv_oxide_waves.txt v(p1) v(vdd) v(pd) v(pre) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
 + v(xint.xcore.xsinp_gn) v(xint.xcore.xsinp_gp) v(xint.xcore.xsinn_gn) v(xint.xcore.xsinn_gp) v(xint.xcore.xsrpp_gn) v(xint.xcore.xsrpp_gp)
 + v(xint.xcore.xsrnn_gn) v(xint.xcore.xsrnn_gp) v(xint.xcore.xsrnp_gn) v(xint.xcore.xsrnp_gp) v(xint.xcore.xsrpn_gn) v(xint.xcore.xsrpn_gp)
 + v(xint.xcore.sump) v(xint.xcore.sumn) v(vcmi) v(out1p) v(out1n) v(vcm) v(cmbias) v(xint.cmctl)

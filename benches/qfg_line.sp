@@ -99,19 +99,19 @@ RQB qb_source qb 1k
 
 * FIRST INTEGRATOR
 VTRIM trim 0 0
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset vdd vddh 0 clockgen
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pre timer latch_reset vdd vddh 0 clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd 0 bias
 XINT vinp vinn vrefp vrefn vcm vcmi trimlo trimhi trim trim trim trim trim
-+ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh 0 integrator1
++ out1p out1n cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pre pd vdd vddh 0 integrator1
 CIB2 ib2 0 1p
 
 * ON-RESISTANCE
 * three more switches on phase 1d, each passing about 1 uA into 100 kohm at 0.10, 0.55 and 1.00 V
 XDRR p1d hnr hpr vdd vddh 0 qfg_driver
 XPDB pd pdb vdd 0 inverter
-XSR1 ra1 rb1 hnr hpr pd pdb vdd 0 qfg_switch
-XSR2 ra2 rb2 hnr hpr pd pdb vdd 0 qfg_switch
-XSR3 ra3 rb3 hnr hpr pd pdb vdd 0 qfg_switch
+XSR1 ra1 rb1 hnr hpr pre pdb vdd 0 qfg_switch
+XSR2 ra2 rb2 hnr hpr pre pdb vdd 0 qfg_switch
+XSR3 ra3 rb3 hnr hpr pre pdb vdd 0 qfg_switch
 VRA1 ra1 0 0.10
 VRA2 ra2 0 0.55
 VRA3 ra3 0 1.00

@@ -66,10 +66,10 @@ RT4 t4_source t4 1k
 * q held high; with both references at vcm the DAC adds nothing
 VQ q 0 {vdd}
 VQB qb 0 0
-XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset vdd vddh 0 clockgen
+XCLK clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pre timer latch_reset vdd vddh 0 clockgen
 XBIAS ibias pd ib1 ib2 cmbias timer vdd 0 bias
 XINT vinp vinn vrefp vrefn vcm vcmi trimlo trimhi t4 t0 t1 t2 t3
-+ outp outn cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh 0 integrator1
++ outp outn cmbias ib1 p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pre pd vdd vddh 0 integrator1
 CIB2 ib2 0 1p
 
 * SECOND-INTEGRATOR LOAD

@@ -6,6 +6,7 @@ from measure import MeasureError
 from measure.edges import crossings
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.settle import latest, settle_time, settle_time_to_final, settled_since
+from measure.steps import clock_edges, longest_edge_step
 
 VCM = 0.55
 CM_BAND = 10e-3
@@ -13,6 +14,11 @@ CM_BAND = 10e-3
 BIAS_BAND = 3e-3
 VDDH_BAND = 0.02
 PHASE_END_LEAD = 20e-9
+# pdh moves some 2 ns before it crosses 90 % of VDDH and the presets inject as it falls, so
+# the preset nodes are read this long before that crossing
+RELEASE_LEAD = 100e-9
+# the clock rises a quarter period in; steps are read in the first 5 ns after each edge
+EDGE_WINDOW = 5e-9
 REST_CYCLES = 2
 REST_WINDOW = 4
 
@@ -153,12 +159,12 @@ def wakeup_record(table, vdd, vddh, period, release):
         moments, samples = half_cycle_samples(times, wave(name), period, release)
         settled[label] = settle_time_to_final(moments, samples, BIAS_BAND, release, 2 * period)
 
-    # presets just before pdh starts to fall
+    # presets before pdh starts to fall
     opening = [at for at in crossings(times, wave("v(xdut.pdh)"), 0.9 * vddh, rising=False) if at > release]
     if not opening:
         raise MeasureError("pdh never fell after pd release")
     names = {name for _, node, reference in PRESETS for name in (node, reference)}
-    errors = preset_errors({name: interpolate(times, wave(name), opening[0]) for name in names}, PRESETS)
+    errors = preset_errors({name: interpolate(times, wave(name), opening[0] - RELEASE_LEAD) for name in names}, PRESETS)
 
     # the first phase 1 must wait for pdh at its far end, and must be whole
     pdh_low = [at for at in crossings(times, wave("v(xdut.pdh)"), 0.1 * vddh, rising=False) if at > release]
@@ -178,7 +184,11 @@ def wakeup_record(table, vdd, vddh, period, release):
                                ("xint1.xcore.xsrpp_gn", phase1, "n"), ("xint1.xcore.xsrpp_gp", phase1, "p")):
             rests.append((kind, interpolate(times, wave(f"v(xdut.{gate})"), at)))
 
-    return {"settled": settled, "errors": errors, "pdh_to_phase": rises[0] - pdh_low[0],
+    # longest accepted step after the clock edges that follow pd release
+    edges = [edge for edge in clock_edges(period / 4, period, times[-1]) if edge > release]
+    edge_step, _ = longest_edge_step(times, edges, EDGE_WINDOW)
+
+    return {"settled": settled, "errors": errors, "pdh_to_phase": rises[0] - pdh_low[0], "edge_step": edge_step,
             "first_phase": falls[0] - rises[0], "gate_rest": rest_toward_on(rests, vdd)}
 
 
@@ -218,7 +228,7 @@ def main(folder):
         return
 
     # WAKE-UP FOR EACH INPUT
-    wakeups, biases, errors, pdh_to_phase, first_phase, gate_rest = {}, {}, None, [], [], []
+    wakeups, biases, errors, pdh_to_phase, first_phase, gate_rest, edge_steps = {}, {}, None, [], [], [], []
     for vin, table in records:
         record = wakeup_record(table, vdd, vddh, period, release)
         settled = record["settled"]
@@ -231,6 +241,7 @@ def main(folder):
         pdh_to_phase.append(record["pdh_to_phase"])
         first_phase.append(record["first_phase"])
         gate_rest.append(record["gate_rest"])
+        edge_steps.append(record["edge_step"])
         for at, one, two in summing_lines(table, period, release):
             print(f"vin_dc {vin:+.2f} V at {at * 1e6:8.3f} us: summing nodes at {one:.4f} V and {two:.4f} V")
 
@@ -252,6 +263,7 @@ def main(folder):
     print(f"pdh_to_phase_us = {min(pdh_to_phase) * 1e6:.3f}")
     print(f"first_phase_us = {min(first_phase) * 1e6:.3f}")
     print(f"gate_rest_mv = {max(gate_rest) * 1e3:.3f}")
+    print(f"edge_step_ns = {max(edge_steps) * 1e9:.4f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,12 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 * and pd are up from the first time point and the floating plates, summing nodes, outputs,
 * CMFB capacitors and QFG gates start at VDD, again with uic. An operating point is not
 * asked for, because the presets and refresh devices hold those nodes elsewhere.
-.param vin_dc=0.05 pd_release=6u clk_level={vdd} span=120u
+.param vin_dc=0.05 pd_release=6u clk_level={vdd} span=120u tmax=100n
 .include benches/modulator.inc
+
+* SOLVER
+* The conversion deck's options (doc/failures/solver-stalls.md, seventh round).
+.option reltol=1e-3 chgtol=1e-15 klu
 .param start_level={start_vdd*vdd}
 
 * START CHARGE
@@ -77,6 +81,7 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 .csparam vin_dc={vin_dc}
 .csparam vdd_first={vdd_first}
 .csparam start_vdd={start_vdd}
+.csparam tmax={tmax}
 
 .control
 set wr_singlescale
@@ -111,7 +116,7 @@ foreach vin $inputs
   let record = record + 1
   alter @vinp[dc] = 0.55 + $vin/2
   alter @vinn[dc] = 0.55 - $vin/2
-  tran 50n $&length 0 50n uic
+  tran 50n $&length 0 $&tmax uic
   rusage time totiter accept rejected
   echo "vin_dc $vin" > wakeup_input_{$&record}.txt
   wrdata wakeup_waves_{$&record}.txt v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)

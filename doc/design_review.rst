@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it.
 R1 to R10 come from that review, R11 to R16 from a second reading of the plan and from
 the first transistor runs. N1 to N10 come from the review of the first netlists and V1 to
-V5 from the review of the revised plan; where a row says open, its fix is not built yet. Each row names the bench or run that covers it. A bench that
+V5 from the review of the revised plan; S1, S2, D2 to D4 from the review of the third
+landing and W1 to W3 from the review of the third revision. Where a row says open, its fix
+is not built yet. Each row names the bench or run that covers it. A bench that
 is built but not yet met is on the pending list with its figure.
 
 .. list-table::
@@ -191,5 +193,75 @@ is built but not yet met is on the pending list with its figure.
    * - V5
      - The oxide rule allowed VDDH on every hv device, above the 3.3 V rating.
      - moderate
-     - Every hv device of the first integrator stays within 3.3 V in a running cycle; the qfg_driver devices and clockgen's pdh level shifter and drivers, the exception, use rated lengths (0.6 um NMOS, 0.5 um PMOS). clockgen's wake-up sense, whose XN19 held VDDH on its gate, is gone. In power-down pdh still holds VDDH on the preset gates (listed as hv_oxide_powerdown).
+     - Every hv device of the first integrator stays within 3.3 V in a running cycle; the qfg_driver devices and clockgen's pdh level shifter and drivers, the exception, use rated lengths (0.6 um NMOS, 0.5 um PMOS). clockgen's wake-up sense, whose XN19 held VDDH on its gate, is gone. In power-down pdh still held VDDH on the preset gates; D3 has the fix.
      - hv_oxide and hv_oxide_clockgen at tt, slow and fast
+   * - S1
+     - Three of nine conversion records and trim sample 7 stopped with "Timestep too small"
+       at the same time points in two CI runs. A long step across a regenerative event (the
+       QFG driver level shifters flipping together during the VDD ramp, the comparator latch
+       inside a 2 ns step) failed Newton, the iterate diverged, the compiled models returned
+       NaN, and ngspice retried every shorter step from that iterate.
+     - serious
+     - Every VDDH level shifter has a power-up state that is its pd state (W2). Two pulse
+       sources that drive only their own nodes (benches/breakpoints.inc) force time points
+       0.5, 1, 2, 4, 6 and 8 ns after every clock edge in the conversion, trim, wakeup,
+       power, qfg_line and hv_oxide decks. Each record prints its longest step in the first
+       5 ns after an edge (doc/failures/solver-stalls.md, seventh round).
+     - conversion at tt, slow and fast and trim on ten samples in CI, no stop; rows
+       conversion_edge_step, trim_edge_step, power_edge_step, qfg_line_edge_step and
+       wakeup_edge_step
+   * - S2
+     - offset_trimmed and trim_repeat went back into the pending list when sample 7 stopped.
+     - serious
+     - Sample 7 runs to the end (S1) and both rows leave the list; a miss fails CI.
+     - trim at tt on ten samples in CI
+   * - D2
+     - cmbias settled last and was not in wakeup_bias, the presets let go before it, and the
+       wake-up was read mid-phase at one input.
+     - serious
+     - cmbias has a mirror of four units, switched off its line in power-down by XMCSW, and
+       is within 3 mV 5.7 us after pd at slow; pre and pdh let go 15.5 us after pd. The
+       CMFB presets are of minimum width, which cut their release step on cmctl from -20.9 to -11.7 mV at slow. The common modes
+       are read 20 ns before the end of every phase, at 0.05, -0.6 and 0.6 V
+       (doc/failures/powerdown-presets.md).
+     - wakeup at tt, slow and fast: rows wakeup, wakeup_n600mv, wakeup_p50mv,
+       wakeup_p600mv and wakeup_bias with cmbias; each preset node's error at release is
+       printed
+   * - D3
+     - In power-down pdh held VDDH on the QFG refresh NMOS (3.6 V at fast), the
+       summing-node presets and the vcm presets.
+     - serious
+     - The refresh NMOS and the summing-node presets, now lv NMOS, are on pre, a VDD-level
+       line from clockgen that falls at the release edge with pdh. The CMFB presets keep
+       pdh (W1), so the pdh level shifter stays.
+     - hv_oxide at fast over power-down, wake-up and running cycles; pd_current at fast
+   * - D4
+     - wakeup_from_vdd at slow asked for an operating point that the presets and refresh
+       devices forbid.
+     - moderate
+     - The record starts with uic and the supplies up, naming the inner plate node of every
+       capacitor that starts at VDD (doc/failures/wakeup-from-vdd.md).
+     - wakeup_from_vdd at tt, slow and fast
+   * - W1
+     - Presets gated from VDD cannot pass vcm or cmbias at slow.
+     - serious
+     - vcmi presets are lv NMOS on the VDD-level pre; the vcm and cmbias presets keep the
+       VDDH-level pdh, 3.05 V gate to channel at fast. measure/oxide.py reads gate to drain
+       and source while the channel is formed and to the bulk as well otherwise.
+     - wakeup prints each preset node's error at release at every corner; hv_oxide at fast;
+       tests/test_oxide.py
+   * - W2
+     - With VDDH up before VDD the symmetric driver level shifters resolved by mismatch, and
+       those that landed high flipped together as VDD rose.
+     - serious
+     - Each qfg_driver holds its pd state with a helper NMOS from y to vss gated by x and a
+       2.4 fF capacitor on y, and its hn inverter trips low (doc/failures/driver-power-up.md);
+       clockgen's pdh shifter has its tipping capacitors.
+     - rows vddh_output_changes and vddh_output_changes_vdd_first at slow and fast
+   * - W3
+     - The stop remedy as first written could not work or be shown.
+     - serious
+     - The breakpoint sources of S1, with corners at 6 and 8 ns for the milder attempts about
+       6 ns after an edge; evidence is every CI record running to the end, and the edge-step
+       rows.
+     - conversion and trim in CI; the edge-step rows

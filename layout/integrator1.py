@@ -63,12 +63,12 @@ QFG_SWITCH = {
     "MP": ("hvpmos", 2.5, 0.4, 1, "a", "gp", "b"),
     "DN": ("hvnmos", 0.3, 0.45, 1, "vss", "vss", "gn"),
     "DP": ("hvpmos", 0.3, 0.4, 1, "vdd", "vdd", "gp"),
-    "RN": ("hvnmos", 0.3, 0.45, 1, "gn", "pd", "vss"),
+    "RN": ("hvnmos", 0.3, 0.45, 1, "gn", "pre", "vss"),
     "RP": ("hvpmos", 0.3, 0.4, 1, "gp", "pdb", "vdd"),
     "CN": ("cmim", 1.64, 1.64, 1, "gn", "hn"),
     "CP": ("cmim", 1.99, 1.99, 1, "gp", "hp"),
 }
-PDSWITCH = {"M1": ("nmos", 0.3, 0.5, 1, "a", "pd", "b")}
+PDSWITCH = {"M1": ("nmos", 0.3, 0.5, 1, "a", "pre", "b")}
 TOPSWITCH = {
     "M1": ("nmos", 0.3, 0.13, 1, "top", "p1", "vcmi"),
     "M2": ("nmos", 0.3, 0.13, 1, "top", "p2", "sum"),
@@ -541,7 +541,7 @@ def build():
     # a row of their own, so that no summing-node track runs beside a QFG gate
     presets = []
     for side, (instance, a) in enumerate((("xpsp", "sump"), ("xpsn", "sumn"))):
-        preset = device(PDSWITCH["M1"], nets_of(instance, {"a": a, "pd": "pd", "b": "vcmi"}))
+        preset = device(PDSWITCH["M1"], nets_of(instance, {"a": a, "pre": "pre", "b": "vcmi"}))
         presets.append(((2 * side - 1) * PRESET_X, [oriented(preset, "m" if side else "")]))
     rows.append(Row("nmos", "vss", presets))
 
@@ -573,7 +573,7 @@ def build():
         for position, pair in enumerate(SWITCH_ORDER):
             for side, instance in enumerate(pair):
                 a, b, hn, hp = SWITCHES[instance]
-                ports = {"a": a, "b": b, "hn": hn, "hp": hp, "pd": "pd", "pdb": "pdb", "vdd": "vdd", "vss": "vss"}
+                ports = {"a": a, "b": b, "hn": hn, "hp": hp, "pre": "pre", "pdb": "pdb", "vdd": "vdd", "vss": "vss"}
                 items = []
                 for entry in names:
                     name, _, flags = entry.partition(":")
@@ -629,7 +629,7 @@ QUIET = {"topp", "topn", "sump", "sumn"} | {
 INNER_TRUNKS = ["p1d", "p2d", "xtrp.p1dn", "xtrp.hi", "xtrp.hib", "xtrp.lo"]
 SIDE_TRUNKS = ["cmctl", "ibias", "vcmi", "vdd", "trimlo", "trimhi", "tsign", "tmag0", "tmag1", "tmag2",
                "tmag3", "xtrp.mb0", "xtrp.mb1", "xtrp.mb2", "xtrp.mb3", "xota.o1p", "xota.pdb", "xota.vbcn",
-               "xota.x", "pd"]
+               "xota.x", "pd", "pre"]
 
 
 def route(rows, first_array, centre):
@@ -901,7 +901,7 @@ def gap(lower, upper):
     return ROW_GAP
 
 
-PORTS = ["vinp", "vinn", "vrefp", "vrefn", "hnin", "hpin", "hnq", "hpq", "hnqb", "hpqb", "pdb", "vcmi",
+PORTS = ["vinp", "vinn", "vrefp", "vrefn", "hnin", "hpin", "hnq", "hpq", "hnqb", "hpqb", "pre", "pdb", "vcmi",
          "trimlo", "trimhi", "tsign", "tsignb", "tmag0", "tmag1", "tmag2", "tmag3", "p1", "p1d", "p2", "p2d",
          "outp", "outn", "cmctl", "ibias", "pd", "vdd", "vss"]
 

@@ -1,4 +1,4 @@
-.subckt clockgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb timer latch_reset
+.subckt clockgen clk pd p1 p1b p1d p1db p2 p2b p2d p2db pdh pdhb pre timer latch_reset
 + vdd vddh vss
 
 * POWER-DOWN COMPLEMENT
@@ -45,6 +45,12 @@ XN92 waiting_b waiting vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.
 XP90 waiting_b waiting vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XN93 waiting_b clk_int release_slave vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XP91 waiting_b clk_int_b release_slave vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* VDD-LEVEL PRESET
+* pre is waiting buffered: it holds the summing-node presets and the QFG NMOS refresh, which
+* need only VDD on their gates, and falls at the release edge with pdh.
+XPRE1 waiting pre_b vdd vss inverter
+XPRE2 pre_b pre vdd vss inverter
+
 * LEVEL SHIFTER
 * Every hv device from here to the pdh drivers sees VDDH across its oxide, which only the
 * VDDH level shifters and drivers may, so each has the rated length (0.6 um NMOS, 0.5 um

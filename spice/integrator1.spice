@@ -1,9 +1,9 @@
 .subckt integrator1 vinp vinn vrefp vrefn vcm vcmi trimlo trimhi tsign tmag0 tmag1 tmag2 tmag3
-+ outp outn cmbias ibias p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh vss
++ outp outn cmbias ibias p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pre pd vdd vddh vss
 
 * DRAWN CORE
 * OTA1, its QFG switches, Cs1, Ci1, the trim arrays and the summing-node presets
-XCORE vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pdb vcmi trimlo trimhi
+XCORE vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pre pdb vcmi trimlo trimhi
 + tsign tsignb tmag0 tmag1 tmag2 tmag3 p1 p1d p2 p2d outp outn cmctl ibias pd vdd vss integrator1_core
 
 * COMMON-MODE FEEDBACK

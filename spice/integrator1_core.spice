@@ -1,4 +1,4 @@
-.subckt integrator1_core vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pdb vcmi
+.subckt integrator1_core vinp vinn vrefp vrefn hnin hpin hnq hpq hnqb hpqb pre pdb vcmi
 + trimlo trimhi tsign tsignb tmag0 tmag1 tmag2 tmag3 p1 p1d p2 p2d outp outn cmctl ibias pd vdd vss
 
 * AMPLIFIER
@@ -216,12 +216,12 @@ XTOPN topn sumn vcmi p1 p2 vss topswitch
 
 * BOTTOM-PLATE SWITCHES
 * input on phase 1d; q = 1 puts vrefp on the p side and vrefn on the n side in phase 2d
-XSINP vinp botp hnin hpin pd pdb vdd vss qfg_switch
-XSINN vinn botn hnin hpin pd pdb vdd vss qfg_switch
-XSRPP vrefp botp hnq hpq pd pdb vdd vss qfg_switch
-XSRNN vrefn botn hnq hpq pd pdb vdd vss qfg_switch
-XSRNP vrefn botp hnqb hpqb pd pdb vdd vss qfg_switch
-XSRPN vrefp botn hnqb hpqb pd pdb vdd vss qfg_switch
+XSINP vinp botp hnin hpin pre pdb vdd vss qfg_switch
+XSINN vinn botn hnin hpin pre pdb vdd vss qfg_switch
+XSRPP vrefp botp hnq hpq pre pdb vdd vss qfg_switch
+XSRNN vrefn botn hnq hpq pre pdb vdd vss qfg_switch
+XSRNP vrefn botp hnqb hpqb pre pdb vdd vss qfg_switch
+XSRPN vrefp botn hnqb hpqb pre pdb vdd vss qfg_switch
 
 * TRIM
 * only the array that its sign input enables moves its bottom plates
@@ -230,8 +230,8 @@ XTRN sumn vcmi tsignb tmag0 tmag1 tmag2 tmag3 trimlo trimhi p1 p1d p2 p2d vdd vs
 
 * POWER-DOWN PRESETS
 * summing nodes to vcmi here; outputs and CMFB capacitors inside cmfb
-XPSP sump vcmi pd vss pdswitch
-XPSN sumn vcmi pd vss pdswitch
+XPSP sump vcmi pre vss pdswitch
+XPSN sumn vcmi pre vss pdswitch
 
 * WIRE LOADS
 * estimates for the schematic; the extracted layout replaces them

@@ -1,5 +1,5 @@
 .subckt integrator2 in1p in1n vrefp vrefn vcm vcmi outp outn cmbias ibias
-+ p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pd vdd vddh vss
++ p1 p1b p1d p1db p2 p2b p2d p2db q qb pdh pre pd vdd vddh vss
 
 * AMPLIFIER
 XOTA sumn sump outp outn cmctl ibias pd vdd vss ota2
@@ -31,24 +31,24 @@ XTOPN topn sumn vcmi p1 p2 vss topswitch
 * VDD-level complement of pd for the PMOS gate refresh
 XPDB pd pdb vdd vss inverter
 XDRIN p1d hnin hpin vdd vddh vss qfg_driver
-XS21P in1p b21p hnin hpin pd pdb vdd vss qfg_switch
-XS22P in1p b22p hnin hpin pd pdb vdd vss qfg_switch
-XS21N in1n b21n hnin hpin pd pdb vdd vss qfg_switch
-XS22N in1n b22n hnin hpin pd pdb vdd vss qfg_switch
+XS21P in1p b21p hnin hpin pre pdb vdd vss qfg_switch
+XS22P in1p b22p hnin hpin pre pdb vdd vss qfg_switch
+XS21N in1n b21n hnin hpin pre pdb vdd vss qfg_switch
+XS22N in1n b22n hnin hpin pre pdb vdd vss qfg_switch
 XDRCM p2d hncm hpcm vdd vddh vss qfg_driver
-XSCMP vcm b21p hncm hpcm pd pdb vdd vss qfg_switch
-XSCMN vcm b21n hncm hpcm pd pdb vdd vss qfg_switch
+XSCMP vcm b21p hncm hpcm pre pdb vdd vss qfg_switch
+XSCMN vcm b21n hncm hpcm pre pdb vdd vss qfg_switch
 XGATE p2d q qb dacq dacqb vdd vss dacgate
 XDRQ dacq hnq hpq vdd vddh vss qfg_driver
 XDRQB dacqb hnqb hpqb vdd vddh vss qfg_driver
-XSRPP vrefp b22p hnq hpq pd pdb vdd vss qfg_switch
-XSRNN vrefn b22n hnq hpq pd pdb vdd vss qfg_switch
-XSRNP vrefn b22p hnqb hpqb pd pdb vdd vss qfg_switch
-XSRPN vrefp b22n hnqb hpqb pd pdb vdd vss qfg_switch
+XSRPP vrefp b22p hnq hpq pre pdb vdd vss qfg_switch
+XSRNN vrefn b22n hnq hpq pre pdb vdd vss qfg_switch
+XSRNP vrefn b22p hnqb hpqb pre pdb vdd vss qfg_switch
+XSRPN vrefp b22n hnqb hpqb pre pdb vdd vss qfg_switch
 
 * POWER-DOWN PRESETS
-XPSP sump vcmi pd vss pdswitch
-XPSN sumn vcmi pd vss pdswitch
+XPSP sump vcmi pre vss pdswitch
+XPSN sumn vcmi pre vss pdswitch
 
 * WIRE LOADS
 XWsump sump vss cparasitic c=5f

@@ -1,4 +1,4 @@
-.subckt qfg_switch a b hn hp pd pdb vdd vss
+.subckt qfg_switch a b hn hp pre pdb vdd vss
 
 * SIGNAL DEVICES
 * The PMOS alone carries the 1.00 V end, where its gate swing is smallest, so it is 2.5 um
@@ -20,10 +20,12 @@ XDP vdd vdd gp vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u 
 
 * POWER-DOWN REFRESH
 * Both refresh gates are VDD-level, because in power-down the driver outputs rest off and
-* a gate at its off rail needs no more drive. The PMOS side is refreshed by a PMOS because
-* an NMOS from vdd would turn on once the gate swings below vss. With VDD unpowered pdb sits
-* at 0 V and XRP holds gp at the unpowered rail while VDDH ramps.
-XRN gn pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* a gate at its off rail needs no more drive. XRN is on pre, which lets go with the presets
+* at the release edge, so the NMOS gate is held until its driver first moves. The PMOS side
+* is refreshed by a PMOS because an NMOS from vdd would turn on once the gate swings below
+* vss. With VDD unpowered pdb sits at 0 V and XRP holds gp at the unpowered rail while VDDH
+* ramps.
+XRN gn pre vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XRP gp pdb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * WIRE LOADS

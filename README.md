@@ -13,7 +13,7 @@ inverters on VDDH, so the switch conducts from 0 V to VDD without a clock double
                 ^                                                      ^                 |
                 | vrefp/vrefn through QFG DAC switches on phase 2d      |                 v
                 +------------------------------------------- q <- SR latch <- dynamic latch <- SC level shifter
- clk, pd -> clockgen (p1, p1d, p2, p2d, pdh, pdhb) -> qfg_driver (VDD to VDDH level shift, hv inverters)
+ clk, pd -> clockgen (p1, p1d, p2, p2d, pre, pdh, pdhb) -> qfg_driver (VDD to VDDH level shift, hv inverters)
  ibias, pd -> bias (ib1, ib2, cmbias)
 ```
 
@@ -72,9 +72,9 @@ doc/crossings.md.
 
 | block | file | role |
 |---|---|---|
-| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pd (NMOS gate) and pdb (PMOS gate), both VDD-level |
-| qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter and hv output inverters |
-| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer read by a flip-flop at falling clock edges for pdh, first-decision reset |
+| qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pre (NMOS gate) and pdb (PMOS gate), both VDD-level |
+| qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter with a power-up state, and hv output inverters |
+| clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer read by a flip-flop at falling clock edges for pre and pdh, first-decision reset |
 | ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB with power-down presets |
 | trim_array | spice/trim_array.spice | 4-bit 10 fF binary array, one per side, sign and magnitude |
@@ -90,23 +90,26 @@ adds 1.5 mV of input-referred offset per LSB.
 
 ## Power-down and wake-up
 
-pd holds every phase low and the comparator reset. In power-down every QFG gate rests at its
-off rail, so its refresh needs no VDDH: the NMOS gate refresh runs on pd and the PMOS refresh
-on pdb, the VDD-level complement of pd, which is 0 V while VDD is down. The summing-node
-presets to vcmi are lv NMOS on pd. The presets of the OTA outputs to vcm and of the CMFB
-capacitors to vcm against cmbias need more gate drive than VDD gives at slow, so they run on
-pdh, pd shifted to VDDH, and see 3.05 V gate to channel at fast.
+pd holds every phase low and the comparator reset, and switches off the bias and both OTAs.
+In power-down every QFG gate rests at its off rail, so its refresh needs no VDDH: the NMOS
+gate refresh runs on pre and the PMOS refresh on pdb, the VDD-level complement of pd, which
+is 0 V while VDD is down. pre is a VDD-level line from clockgen that is high from pd until
+the release edge. The summing-node presets to vcmi are lv NMOS on pre. The presets of the
+OTA outputs to vcm and of the CMFB capacitors to vcm against cmbias need more gate drive
+than VDD gives at slow, so they run on pdh, the same release line shifted to VDDH, and see
+3.05 V gate to channel at fast. Each VDDH level shifter (the seven QFG drivers and clockgen's
+pdh shifter) has a power-up state that needs no VDD and is its pd state, so nothing on VDDH
+moves while VDD ramps after VDDH or before it.
 
 pd also holds a 0.44 pF timer capacitor in clockgen at VDD. After pd falls, a 20 nA unit of
 the bias discharges it, and a flip-flop reads the capacitor at each falling clock edge, so
-pdh lets go at the first falling edge after about 11 us (15.5 us after pd in the benches).
-Every bias line has settled by then. cmbias, the last, carries both CMFBs' preset nodes and
-has a mirror of four units, so it is within 3 mV of its final value 5.7 us after pd at slow.
-Phase 1 starts whole at the next rising edge. The comparator stays in reset through the first
-strobe, so the first decision of a conversion is always -1, and the integrators start from
-the zero charge of the presets. The summing nodes float from pd falling to the release, which
-keeps their differential charge, and their common mode rises by up to 30 mV as the OTA bias
-comes up. pd must be high while either supply ramps.
+pre and pdh let go together at the first falling edge after about 11 us (15.5 us after pd in
+the benches). Every bias line has settled by then: cmbias, which carries both CMFBs' preset
+nodes and has a mirror of four units, is within 3 mV of its final value 5.7 us after pd at
+slow, and ib1 the last at 5.7 us. Phase 1 starts whole at the next rising edge. The
+comparator stays in reset through the first strobe, so the first decision of a conversion is
+always -1, and the integrators start from the zero charge of the presets. pd must be high
+while either supply ramps.
 
 ## Running
 

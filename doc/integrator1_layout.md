@@ -71,12 +71,13 @@ wiring keeps them apart as follows.
 |---|---|
 | vinp, vinn, vrefp, vrefn | QFG switch inputs |
 | hnin, hpin, hnq, hpq, hnqb, hpqb | QFG coupling capacitor drives |
+| pre | QFG NMOS gate refresh and the summing-node presets, VDD-level, high until the release edge |
 | pdb | QFG PMOS gate refresh, the VDD-level complement of pd |
 | vcmi, trimlo, trimhi | bench references |
 | tsign, tsignb, tmag0 to tmag3 | trim code, one sign input a side |
 | p1, p1d, p2, p2d | phases |
 | outp, outn, cmctl, ibias | OTA1 |
-| pd | OTA1, the QFG NMOS gate refresh and the summing-node presets |
+| pd | OTA1 |
 | vdd, vss | supplies |
 
 ## Checks

@@ -9,14 +9,16 @@ outputs against live output devices.
 
 ## Fix
 
-- XRN's gate moved to the VDD-level pd. In power-down the driver outputs rest off, so a gate
-  at its off rail needs no more drive. The qfg_switch port is now pd.
-- The summing-node presets (pdswitch) are lv NMOS of 0.3/0.5 um on pd. Both ends sit at
-  vcmi, so 1.08 V at slow gives 0.78 V of gate drive.
+- XRN's gate moved to a VDD-level line, first pd and then pre. In power-down the driver
+  outputs rest off, so a gate at its off rail needs no more drive. The qfg_switch port is
+  now pre.
+- The summing-node presets (pdswitch) are lv NMOS of 0.3/0.5 um on pre, a VDD-level line
+  from clockgen that falls at the release edge with pdh (see "Summing-node presets on pd"
+  below). Both ends sit at vcmi, so 1.08 V at slow gives 0.78 V of gate drive.
 - The CMFB presets keep pdh, because a VDD-level gate cannot pass vcm or cmbias at slow.
   They see 3.6 - 0.55 = 3.05 V gate to channel at fast.
-- The drawn core lost its pdh port. In layout/integrator1.py only the preset device type and
-  size and the gate nets of RN and the presets changed.
+- The drawn core lost its pdh port and gained pre in its place. In layout/integrator1.py only
+  the preset device type and size and the gate nets of RN and the presets changed.
 - The cmbias mirror has four units (80 nA) and four replica PMOS, so cmbias keeps its voltage.
 - hv_oxide reads from 4 us (both supplies settled) through power-down, wake-up and the
   running cycles, gate to drain and source while the channel is formed and to the bulk as
@@ -57,7 +59,7 @@ The first reading of the preset errors took the nodes at the sample before pdh c
 of VDDH, where pdh had already started to fall and tp read -11.8 mV from vcm. pdh moves
 about 2 ns before that crossing. The errors are now read 100 ns before it.
 
-## Figures
+## Figures with the summing-node presets on pd
 
 `signoff sim signoff/segdom.toml wakeup --corner C --at start_vdd=0`, extracted core, other
 blocks schematic. Times are after pd falls, and errors are read 100 ns before pdh falls.
@@ -76,10 +78,26 @@ blocks schematic. Times are after pd falls, and errors are read 100 ns before pd
 | wake-up | 28.2 us | 29.9 us |
 | run | /tmp/powerdown/wakeup_slow_3 | /tmp/powerdown/wakeup_fast_3 |
 
+## Summing-node presets on pd
+
+With the summing-node presets and XRN on pd, the presets of the summing nodes let go when pd
+fell, some 15 us before the others, while the OTA bias lines were still coming up. The
+summing nodes then floated and their common mode rose by the errors in the table above,
+and after the release kick OTA1's reached 0.378 V at slow against the 0.38 V input range
+there, returning to vcmi over about five cycles.
+
+clockgen now buffers its VDD-level release line (waiting) into pre, which is high from pd
+until the release edge and falls with pdh. The summing-node presets and XRN are on pre; pd
+keeps only the bias, the OTAs and pdb. The drawn core has a pre port where it had pdh, and
+`signoff run signoff/integrator1.toml --only drc,lvs` passes on it. At release the summing
+nodes are then within 0.001 mV of vcmi at slow, every other preset node within 0.61 mV of its
+target, and the wake-up is 31.09 us at slow at each of the three inputs (signoff sim
+signoff/segdom.toml wakeup --corner slow, /tmp/me/wk_slow_d, extracted core, conversion deck
+options). pd_current at fast is 46.2 nA with the two added inverters (/tmp/me/pdc_fast), and
+hv_oxide at fast reads 3.076 V (a CMFB preset in the wake-up window, 3.050 V in power-down)
+and 1.30 V on the lv presets (/tmp/me/hv_fast).
+
 ## Not fixed
 
-- The summing nodes float from pd falling to the release. As the OTA bias comes up they rise
-  by the errors above, in common mode only, and after the release kick OTA1's reach 0.378 V
-  at slow, against the 0.38 V input range there. They return to vcmi over about five cycles.
 - The release still kicks the output common mode through the charge of the CMFB presets,
   to a peak of 0.632 V at fast about 0.3 us after the release.
