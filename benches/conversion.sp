@@ -23,6 +23,8 @@ conversion: whole modulator converting a DC input from its reset state
 
 .control
 set wr_singlescale
+* time points within a femtosecond of each other after a breakpoint stay apart
+set numdgt=15
 set wr_vecnames
 save v(dout) v(xdut.p2)
 tran $&period $&stop 0 $&tmax uic

@@ -52,6 +52,8 @@ XLN2 out1n 0 cap_cmim w=5.72u l=5.72u
 
 .control
 set wr_singlescale
+* time points within a femtosecond of each other after a breakpoint stay apart
+set numdgt=15
 set wr_vecnames
 save v(p1) v(vdd) v(pd) v(pre) v(pdh) v(pdhb) v(xint.pdb) v(vinp) v(vinn) v(vrefp) v(vrefn) v(xint.xcore.botp) v(xint.xcore.botn)
 + v(xint.xcore.xsinp_gn) v(xint.xcore.xsinp_gp) v(xint.xcore.xsinn_gn) v(xint.xcore.xsinn_gp) v(xint.xcore.xsrpp_gn) v(xint.xcore.xsrpp_gp)

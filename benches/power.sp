@@ -11,6 +11,8 @@ power: whole modulator converting, average supply power
 
 .control
 set wr_singlescale
+* time points within a femtosecond of each other after a breakpoint stay apart
+set numdgt=15
 set wr_vecnames
 save i(vdd) i(vddh)
 let stop = (start + cycles)*period + 1u

@@ -136,6 +136,8 @@ RRL3 rb3 rc3 100k
 
 .control
 set wr_singlescale
+* time points within a femtosecond of each other after a breakpoint stay apart
+set numdgt=15
 set wr_vecnames
 save v(p1) v(p1d) v(p2) v(p2d) v(q) v(vinp) v(vinn) v(xint.xcore.botp) v(xint.xcore.topp) v(xint.xcore.botn) v(xint.xcore.topn) v(out1p) v(out1n) v(xint.xcore.sump) v(xint.xcore.sumn) v(xint.hnin) v(xint.hpin) v(ra1) v(rb1) v(rc1) v(ra2) v(rb2) v(rc2) v(ra3) v(rb3) v(rc3)
 tran 10n 186u 0 50n uic

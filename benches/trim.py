@@ -40,6 +40,8 @@ class Bench:
         self.session = Session("trim_run.sp", folder)
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
+        # time points within a femtosecond of each other after a breakpoint stay apart
+        self.session.command("set numdgt=15")
         self.runs = 0
         self.edge_step = 0.0
 

@@ -85,6 +85,8 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 
 .control
 set wr_singlescale
+* time points within a femtosecond of each other after a breakpoint stay apart
+set numdgt=15
 set wr_vecnames
 save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 + v(xdut.xint1.xcore.sump) v(xdut.xint1.xcore.sumn) v(xdut.xint2.sump) v(xdut.xint2.sumn)
