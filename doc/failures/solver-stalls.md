@@ -291,3 +291,19 @@ as an error; with 100 ns (d) the difference stays within 0.11 mV and does not gr
 conversion deck now uses d: reltol 1e-3, chgtol 1e-15, KLU and TMAX 100 ns, about 37% fewer
 Newton iterations a cycle than e. The longest step within 5 ns after an edge was 0.51 to
 0.58 ns in every run with the breakpoints (0.27 to 0.44 ns with the reference options).
+
+### Whole records with the breakpoints, and a time column that repeated
+
+Full conversion records on the conversion deck's options ran to the end where CI had seen
+stops: -0.6 V at tt (1073.8 s of analysis, 0.738 mV, netlist of 5df0760), -0.6 V at fast
+(0.960 mV) and 0.05 V at tt (1407.6 s, 0.172 mV), the last two on the netlist of 2ef9e61
+(`signoff sim signoff/segdom.toml conversion --corner C --at vin_dc=V`, extracted core).
+
+The 0.05 V record at tt then failed in its post with "time points out of order": three
+accepted points 1 fs apart after the 6 ns corner at 232.427875 us printed as one time,
+because wrdata wrote ten digits. Every record that reads its steps now sets numdgt to 15.
+
+The wake-up deck took the same options. At slow its figures equal those of the project's
+options (31.094 us at each input, every preset error within 0.001 mV, gate_rest 32.59
+against 32.53 mV, bias lines within 0.1 us) for 157 s of analysis a record instead of 443 s
+(/tmp/me/wk_slow_d against /tmp/me/wk_slow, netlist of 2ef9e61).
