@@ -10,6 +10,8 @@ from measure.readers import column, interpolate, read_table
 from measure.steps import clock_edges, longest_edge_step
 
 PERIOD = 7.8125e-6
+# the conversion deck's longest step
+TMAX = 100e-9
 PD_RELEASE = 6e-6
 EDGE_WINDOW = 5e-9
 FIRST_CYCLE = 5
@@ -54,7 +56,7 @@ class Bench:
         for bit, level in enumerate(levels):
             self.session.command(f"alter vt{bit} dc = {level}")
         stop = (FIRST_CYCLE + SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD
-        self.session.command(f"tran 50n {stop} 0 50n uic")
+        self.session.command(f"tran 50n {stop} 0 {TMAX} uic")
         self.runs += 1
         name = f"trim_code_{self.runs}.txt"
         self.session.command(f"wrdata {name} v(outp) v(outn)")

@@ -4,9 +4,9 @@ trim: first integrator with its clocking, input shorted and DAC feedback off
 .include ${root}/spice/integrator1.spice
 
 * SOLVER
-* The conversion deck's options. Without mismatch they read the same offsets at codes -15,
-* 0 and +15 as the project's options, to the microvolt, in two thirds of the time.
-.option reltol=3e-4 chgtol=1e-15 klu
+* The conversion deck's options, with TMAX 100 ns in benches/trim.py. Against reltol 3e-4 and
+* TMAX 50 ns they read the codes and residuals of doc/failures/solver-stalls.md (eighth round).
+.option reltol=1e-3 chgtol=1e-15 klu
 
 * SUPPLIES
 * VDDH first, pd high until both have settled; ideal, as in the modulator benches

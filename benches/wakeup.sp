@@ -110,6 +110,11 @@ if $&vdd_first > 0.5
   let records = 1
   set inputs = ( $&vin_dc )
 end
+* The start at VDD is judged at -0.6 V, the slowest input of the start from 0 V at fast.
+if $&start_vdd > 0.5
+  let records = 1
+  set inputs = ( -0.6 )
+end
 echo "vdd $&vdd vddh $&vddh period $&period pd_release $&pd_release records $&records powerup_only $&vdd_first start_vdd $&start_vdd" > wakeup_info.txt
 
 * RECORDS

@@ -307,3 +307,22 @@ The wake-up deck took the same options. At slow its figures equal those of the p
 options (31.094 us at each input, every preset error within 0.001 mV, gate_rest 32.59
 against 32.53 mV, bias lines within 0.1 us) for 157 s of analysis a record instead of 443 s
 (/tmp/me/wk_slow_d against /tmp/me/wk_slow, netlist of 2ef9e61).
+
+### The trim and power decks on the same options
+
+The clean-clone CI run of b6178ef ended green (SIGNOFF OPEN for signoff/segdom.toml, SIGNOFF
+PASS for signoff/integrator1.toml) but took 61 min 7 s of wall time and 407 min of CPU on 8
+cores, over the 60 minutes. The spec check used about 398 CPU minutes: 216 in the nine
+conversion records, 93 in the trim search (reltol 3e-4, TMAX 50 ns), 44 in the wake-up
+records, 24 in qfg_line and 14 in the power record (project options).
+
+The trim search and the power record took the conversion deck's options (reltol 1e-3,
+TMAX 100 ns), and the start at VDD runs one record, at -0.6 V. Against the CI run, the trim
+search with mismatch found the same code on all ten samples, with every residual within
+7.5 uV of the earlier one (-0.832 to 0.229 mV trimmed, trim_repeat 0); without mismatch the
+offset read 0.016 against 0.004 mV and the injection error 1.742 against 1.831 %. Each
+sample took 320 to 461 s of wall time against 447 to 591 s, the run without mismatch 137
+against 282 s (`signoff sim signoff/segdom.toml trim --corner tt --samples 10`,
+/tmp/me/trim_d, netlist of b6178ef). The power record read 2.4328 against 2.4333 uW in 306
+against 822 s (/tmp/me/power_d). The start at VDD at tt read 38.906 us at -0.6 V, as the
+three-input record did (/tmp/me/wk_vdd).
