@@ -30,7 +30,7 @@ is built but not yet met is on the pending list with its figure.
      - serious
      - pd presets summing nodes to vcmi, outputs to vcm and CMFB capacitors to vcm against
        cmbias. The CMFB switched capacitor is three times the sense capacitor.
-     - wakeup bench from 0 V on every node (uic); the start at VDD is not run yet
+     - wakeup bench from 0 V on every node (uic) and from VDD (wakeup_from_vdd, D4)
    * - R3
      - With VDDH up before VDD, level-shifter outputs kick the PMOS QFG gates above the
        unpowered rail and open switches conduct for seconds.

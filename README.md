@@ -24,36 +24,44 @@ signoff/segdom.toml simulates it from the exact reduction of its extraction, cap
 only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
 are not met stand in signoff/pending.
 
-The `.ci/run` of commit 04fd68a on a clean clone ended SIGNOFF FAIL for signoff/segdom.toml,
-because four records stopped in the solver (see Simulation time); what it read is marked CI
-below. The other figures are from `signoff sim signoff/segdom.toml
-BENCH --corner C` on the netlist of 04fd68a (qfg_line, ota2_loop) or on 9533151 with the
-amplifiers and cmfb that 04fd68a restored (wakeup, ota1_loop, pd_current), as the failure
-notes record.
+Every figure below is from the `.ci/run` of commit 4e5f619 on a clean clone (8 cores), which
+ended SIGNOFF OPEN for signoff/segdom.toml (32 of 42 items passed, every failing item on the
+pending list, the circuit fault caught) and SIGNOFF PASS for signoff/integrator1.toml. Every
+whole-modulator record ran to its end. The source is the drawn core's reduced extraction
+with the other blocks as schematics, except where the last column says schematic.
 
-| row | limit | tt | slow | fast | source |
+| row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | stopped at 662.1 us | 0.738 | stopped at 130.9 us | CI, conversion |
-| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | stopped at 3.08 us | 0.172 | 0.172 | CI, conversion |
-| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | CI, conversion |
-| sampling_linearity | at most 100 uV | 3.0 | 7.5 (Magic's extraction: 7.54) | 4.7 | CI, extracted core, qfg_line (both configurations) |
-| delivered_linearity (project) | at most 100 uV | 19.1 | 6.6 | 117.7 | CI, extracted core, qfg_line |
-| summing_min (project) | at least 0.02 V | 0.097 | 0.087 | 0.110 | CI, extracted core, qfg_line |
-| phase_gap (project) | at least 2 at slow | | 2.15 | | extracted core, qfg_line |
-| ota1_dm_phase_margin | at least 60 deg | 86.2 | 102.3 | 69.6 | schematic, ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 71.0 | 79.3 | 55.5 | schematic, ota1_loop |
-| ota2_dm_phase_margin | at least 60 deg | 81.3 | 100.7 | 63.6 | schematic, ota2_loop |
-| ota2_cm_phase_margin | at least 45 deg | 97.0 | 113.3 | 80.5 | schematic, ota2_loop |
-| ota1_saturation (project) | at least 0 mV at slow | | -9.9 | | schematic, ota1_loop |
-| wakeup | at most 100 us | 28.7 | 26.1 | 35.2 | CI, extracted core, wakeup |
-| wakeup_from_vdd (project) | at most 100 us | 28.7 | no operating point | 35.2 | extracted core, wakeup |
-| gate_rest (project) | -600 to 50 mV | 28.5 | 27.1 | 34.8 | extracted core, wakeup |
-| hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | 2.02, 1.21 | 1.90, 1.09 | 2.12, 1.33 | CI, extracted core, hv_oxide |
-| pd_current | at most 50 nA | | | 46.6 | CI, pd_current |
-| trim_injection (project) | at most 5 % | 1.744 | | | CI, extracted core, trim without mismatch |
-| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.704 to 0.652 (9 samples; sample 7 stopped) | | | CI, extracted core, trim |
-| trim_repeat (project) | at most 10 uV | 0 (9 samples) | | | CI, trim |
-| power | at most 5 uW | 2.32 | | | CI (VDD 1.72, VDDH 0.60) |
+| conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | conversion |
+| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | 0.172 | conversion |
+| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | conversion |
+| conversion_edge_step (project) | at most 1 ns | 0.512 | 0.514 | 0.512 | conversion |
+| sampling_linearity | at most 100 uV | | 6.77 | | qfg_line |
+| delivered_linearity (project) | at most 100 uV | 15.8 | 4.3 | 137.1 (pending) | qfg_line |
+| summing_min (project) | at least 0.02 V | 0.099 | 0.086 | 0.112 | qfg_line |
+| phase_gap (project) | at least 2 at slow | | 2.135 | | qfg_line |
+| ota1_dm_phase_margin | at least 60 deg | 86.3 | 102.3 | 69.7 | ota1_loop, schematic |
+| ota1_cm_phase_margin | at least 45 deg | 71.0 | 79.4 | 55.5 | ota1_loop, schematic |
+| ota2_dm_phase_margin | at least 60 deg | 81.3 | 100.7 | 63.7 | ota2_loop, schematic |
+| ota2_cm_phase_margin | at least 45 deg | 97.1 | 113.4 | 80.5 | ota2_loop, schematic |
+| ota1_saturation (project) | at least 0 mV at slow | | -9.9 (pending) | | ota1_loop, schematic |
+| wakeup (slowest of 0.05, -0.6 and 0.6 V) | at most 100 us | 38.9 | 31.1 | 46.7 | wakeup |
+| wakeup_p50mv, wakeup_n600mv, wakeup_p600mv (project) | at most 100 us | 31.1, 38.9, 31.1 | 31.1, 31.1, 31.1 | 35.0, 46.7, 35.0 | wakeup |
+| wakeup_stretch (printed) | 40 us | 38.9 | 31.1 | 46.7 (missed) | wakeup |
+| wakeup_from_vdd (project, -0.6 V) | at most 100 us | 38.9 | 31.1 | 46.7 | wakeup |
+| wakeup_bias (project, ib1, ib2, cmbias) | at most 100 us | 5.66 | 5.69 | 5.36 | wakeup |
+| vddh_output_changes, both supply orders (project) | 0 | | 0, 0 | 0, 0 | wakeup |
+| gate_rest (project) | -600 to 50 mV | 34.5 | 32.6 | 41.7 | wakeup |
+| hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | 2.78, 1.21 | 2.48, 1.09 | 3.08, 1.33 | hv_oxide |
+| pd_current | at most 50 nA | | | 46.2 | pd_current |
+| trim_injection (project) | at most 5 % | 1.742 | | | trim without mismatch |
+| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.832 to 0.229 | | | trim |
+| trim_repeat (project) | at most 10 uV | 0 on every sample | | | trim |
+| power | at most 5 uW | 2.43 | | | power (1.79 uW from VDD, 0.64 uW from VDDH) |
+
+Every record's longest step within 5 ns after a clock edge was 0.51 ns or less (the rows
+conversion_edge_step, trim_edge_step, power_edge_step, qfg_line_edge_step and
+wakeup_edge_step). The untrimmed offset of the ten samples has a sigma of 4.88 mV.
 
 Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
 both integrators at zero charge until they let go at a falling clock edge, and the first
@@ -61,12 +69,18 @@ decision is -1. The DC input is decoded from the first 128 decisions with the ex
 of the loop from that state, whose worst error on the ideal loop over ±0.75 of full scale is
 0.592 mV (tests/test_decode.py).
 
+The wake-up is read 20 ns before the end of every phase, so it moves in steps of half a
+period (3.9 us). Each preset node is within 0.8 mV of its target 100 ns before the release
+at every corner (wakeup prints them). hv_oxide reads from both supplies settled through
+power-down, wake-up and running cycles; at fast its worst is a CMFB preset on pdh, 3.05 V in
+power-down and 3.08 V in the wake-up window, and 2.11 V in running cycles.
+
 A positive gate_rest is how far an open QFG gate rests toward on. The switch on-resistance
-at the slow corner is 2.65, 2.94 and 3.51 kohm at 0.10, 0.55 and 1.00 V (qfg_line), and the
+at the slow corner is 2.62, 2.90 and 3.46 kohm at 0.10, 0.55 and 1.00 V (qfg_line), and the
 coupling ratio of the input switch on the extracted core is 0.50 (NMOS) and 0.54 (PMOS) at
 fast (hv_oxide), below the 0.6 of the schematic because the drawn gate nodes carry about
 3 fF of wiring. The crossings of process, supplies, temperature and passives are in
-doc/crossings.md.
+doc/crossings.md, read on an earlier netlist.
 
 ## Blocks
 
@@ -118,7 +132,7 @@ part of the project. Only a run whose last line reads SIGNOFF PASS is signed off
 
 | command | what it does |
 |---|---|
-| `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 28 min of CPU a run, the three in parallel |
+| `make conversion` | the main job: the typical conversion bench at its three DC inputs, about 18 min of CPU a record on an idle core, the three in parallel |
 | `make test` | the unit tests of the measurements, `make extraction`, then `signoff run` on signoff/segdom.toml and, beside it, signoff/integrator1.toml |
 | `make layout` | draws build/gds/integrator1_core.gds and writes the schematic that LVS reads; signoff builds neither |
 | `make extraction` | extracts the drawn core with signoff and writes its exact reduction (layout/reduce_extraction.py), which the whole-modulator benches simulate |
@@ -131,35 +145,47 @@ build/segdom-long.toml, a copy of the configuration with every time-out twenty t
 ## Simulation time
 
 The whole-modulator records set the CI time. Points and Newton iterations for each running
-cycle come from ngspice rusage over 17 running cycles (46 to 179 us) of the conversion deck
-with a 0.6 V input, run outside signoff with its corner libraries; CPU a cycle moves by a
-third with the load of the machine, so the points and iterations are the figures to compare
-(doc/failures/solver-stalls.md has every run):
+cycle come from ngspice rusage; CPU a cycle moves by a third with the load of the machine,
+so the points and iterations are the figures to compare. The first six lines are over 17
+running cycles (46 to 179 us) of the conversion deck with a 0.6 V input, and the trial lines
+over 12 running cycles (46 to 140 us) with -0.6 V, both run outside signoff with its corner
+libraries (doc/failures/solver-stalls.md has every run):
 
 | netlist and options | corner | CPU a cycle | accepted, rejected points a cycle |
 |---|---|---|---|
 | first netlists, gear, reltol 1e-4, chgtol 1e-16, TMAX 50 ns | tt | about 40 s | 2177, 843 |
 | timer clockgen, same options | tt, slow, fast | 24.0, 24.0, 21.2 s | 1661 to 1704, 578 to 617 |
-| timer clockgen, reltol 3e-4, chgtol 1e-15, KLU, TMAX 50 ns (the conversion deck) | tt, slow, fast | 12.3, 13.4, 11.6 s | 711 to 767, 246 to 278 |
-| clock-edge release of the presets, schematic core, conversion deck | tt, slow, fast | 9.95, 10.31, 9.42 s | 710 to 766, 244 to 282 |
-| drawn core, Magic's extraction, conversion deck | tt, slow, fast | 12.66, 13.15, 11.91 s | 726 to 788, 257 to 287 |
-| drawn core, reduced extraction, conversion deck | slow | 11.02 s (same round as the line above) | 789, 287 |
+| timer clockgen, reltol 3e-4, chgtol 1e-15, KLU, TMAX 50 ns | tt, slow, fast | 12.3, 13.4, 11.6 s | 711 to 767, 246 to 278 |
+| clock-edge release of the presets, schematic core, same | tt, slow, fast | 9.95, 10.31, 9.42 s | 710 to 766, 244 to 282 |
+| drawn core, Magic's extraction, same | tt, slow, fast | 12.66, 13.15, 11.91 s | 726 to 788, 257 to 287 |
+| drawn core, reduced extraction, same | slow | 11.02 s | 789, 287 |
+| with the clock-edge breakpoints (5df0760), same options, trial e | tt, slow, fast | about 12.6 s (3273 to 3617 iterations) | 793 to 815, 231 to 264 |
+| with the breakpoints, reltol 1e-3, TMAX 100 ns, trial d (the conversion deck now) | tt, slow, fast | about 8 s (2062 to 2309 iterations) | 454 to 494, 124 to 151 |
 
-With the conversion deck's options the bits and both integrator outputs equal those of the
-reference options at each corner over those cycles, within 0.12 mV. The drawn core costs
-about a quarter more CPU a Newton iteration than the schematic (every cap_cmim unit has its
-own inner node, and Magic gives one device a finger); the exact reduction that the benches
-simulate takes a sixth of that back. The 10 s aim is not met on the drawn core
-(simulation_cost in signoff/pending). Looser options (reltol 5e-4, TMAX 100 or 200 ns) let
-an integrator jump or a latch flip and are not used.
+The trial CPU is the iteration count at the 3.7 ms an iteration measured on an idle run.
+The breakpoints cost about 4% more accepted points and no more iterations; the looser
+options then gave the same bits as the reference options with both integrator outputs
+within 0.16 mV and no drift, where TMAX 200 ns let OTA1 drift by 15 uV a cycle at fast.
 
-In the `.ci/run` of commit 04fd68a on a clean clone (8 cores) all nine conversion records
-started together with the first trim sample. The records that ran to the end took 2151 to
-2230 s of CPU at slow, 2075 s at tt and 2007 s at fast (ngspice "Total analysis time", about
-16 s a cycle with ten jobs on eight cores), with 770 accepted and 280 rejected points a
-cycle at slow. Three records stopped with "Timestep too small", and so did mismatch sample 7 of the trim
-search at the pdh edge (signoff/pending). The spec check of signoff/segdom.toml took 3105 s
-and read 18 of its 32 items as passed, with errors on those four runs, so the run does not
-end green: signoff/segdom.toml ended SIGNOFF FAIL (its fault check passed, the circuit fault
-caught), and signoff/integrator1.toml ended SIGNOFF PASS beside it. The whole run took 59 min
-8 s of wall time and 390 min of CPU.
+Whole records, over the 134.9 clock periods of a conversion record (power-up and wake-up
+included), on the conversion deck's options:
+
+| netlist and run | corner, input | analysis time | iterations, accepted, rejected a period |
+|---|---|---|---|
+| 5df0760, `signoff sim` alone on an idle machine | tt, -0.6 V | 1073.8 s (7.96 s a period) | 2184, 476, 133 |
+| 4e5f619 (driver power-up state, pre, four-unit cmbias), CI with eight records together | tt, -0.6 V | 1364.8 s (10.1 s a period) | 2213, 478, 142 |
+| same CI run | tt, slow, fast, three inputs each | 1043 to 1434 s | 2078 to 2358, 457 to 500, 125 to 148 |
+
+The power-up devices of the level shifters, the pre line and the cmbias mirror added about
+1.3% iterations a period at tt; the CPU difference between the first two lines is the load.
+
+The `.ci/run` of 4e5f619 on a clean clone took 47 min 41 s of wall time and 310 min of CPU
+(user and system) on 8 cores. The spec check of signoff/segdom.toml took 2473 s: eight
+conversion records ran together first (about 22 min), and the ninth ran beside the trim
+search, wake-up, qfg_line and the other benches; the planted driver fault took 378 s after
+it, and signoff/integrator1.toml ran beside (its qfg_line 681 s). The conversion records
+used 200.5 min of analysis time (1043 to 1434 s each). On 2 cores the same 310 CPU minutes would
+take at least 155 min against the 120-minute limit; it would need about 200 CPU minutes,
+so a running cycle of about 6 s (simulation_cost in signoff/pending). The run before, of
+b6178ef, took 61 min 7 s and 407 CPU minutes with the trim search and the power record on
+reltol 3e-4 and 1e-4 and the start at VDD on three inputs.
