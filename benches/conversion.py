@@ -7,10 +7,9 @@ from measure.decode import weighted_count
 from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.sinc3 import bits_from_levels
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after
 
 FULL_SCALE = 0.9
-EDGE_WINDOW = 5e-9
 
 
 def main(folder):
@@ -34,8 +33,7 @@ def main(folder):
 
     # every accepted time point is in the record, so its steps are the solver's; the edges
     # count from pd release, where the phases, the presets and the latch start to move
-    edges = [edge for edge in clock_edges(delay, period, times[-1]) if edge > release]
-    step, edge = longest_edge_step(times, edges, EDGE_WINDOW)
+    step, edge = edge_step_after(times, delay, period, release)
     print(f"edge_step_ns = {step * 1e9:.4f}")
     print(f"longest step after the clock edge at {edge * 1e6:.4f} us")
 

@@ -5,7 +5,7 @@ from pathlib import Path
 from measure import MeasureError
 from measure.current import delivered
 from measure.readers import column, need, read_info, read_table
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after
 
 
 def main(folder):
@@ -22,8 +22,7 @@ def main(folder):
     print(f"vddh_power_uw = {vddh_current * vddh * 1e6:.4f}")
     print(f"power_uw = {(vdd_current * vdd + vddh_current * vddh) * 1e6:.4f}")
 
-    edges = [edge for edge in clock_edges(period / 4, period, times[-1]) if edge > release]
-    print(f"edge_step_ns = {longest_edge_step(times, edges, 5e-9)[0] * 1e9:.4f}")
+    print(f"edge_step_ns = {edge_step_after(times, period / 4, period, release)[0] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

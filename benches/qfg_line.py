@@ -7,7 +7,7 @@ from measure.charge import delivered_linearity
 from measure.edges import crossings, delays, fall_middles, gap_middles
 from measure.linefit import line_fit
 from measure.readers import column, interpolate, need, read_info, read_table
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after
 
 LEVELS = 19
 LOAD = 100e3
@@ -96,8 +96,7 @@ def main(folder):
             raise MeasureError(f"switch {index} carries no current at {middle:g} s")
         print(f"ron_{label}_kohm = {(level('ra') - level('rb')) / current / 1e3:.3f}")
 
-    edges = [edge for edge in clock_edges(PERIOD / 4, PERIOD, times[-1]) if edge > PD_RELEASE]
-    print(f"edge_step_ns = {longest_edge_step(times, edges, 5e-9)[0] * 1e9:.4f}")
+    print(f"edge_step_ns = {edge_step_after(times, PERIOD / 4, PERIOD, PD_RELEASE)[0] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

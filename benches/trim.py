@@ -7,13 +7,12 @@ from benches.session import Session, SessionError
 from measure import MeasureError
 from measure.drift import drift_per_cycle, input_offset
 from measure.readers import column, interpolate, read_table
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after
 
 PERIOD = 7.8125e-6
 # the conversion deck's longest step
 TMAX = 100e-9
 PD_RELEASE = 6e-6
-EDGE_WINDOW = 5e-9
 FIRST_CYCLE = 5
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 4
@@ -63,8 +62,7 @@ class Bench:
         table = read_table(self.folder / name)
         times = column(table, "time")
         difference = [p - n for p, n in zip(column(table, "v(outp)"), column(table, "v(outn)"))]
-        edges = [edge for edge in clock_edges(PERIOD / 4, PERIOD, times[-1]) if edge > PD_RELEASE]
-        self.edge_step = max(self.edge_step, longest_edge_step(times, edges, EDGE_WINDOW)[0])
+        self.edge_step = max(self.edge_step, edge_step_after(times, PERIOD / 4, PERIOD, PD_RELEASE)[0])
 
         # pd falls at 6 us and the presets let go 14 to 16 us later, so the first integration
         # is in cycle 3; the output holds in phase 1, sampled in its middle, half a period into a cycle

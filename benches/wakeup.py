@@ -6,7 +6,7 @@ from measure import MeasureError
 from measure.edges import crossings
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.settle import latest, settle_time, settle_time_to_final, settled_since
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after
 
 VCM = 0.55
 CM_BAND = 10e-3
@@ -17,8 +17,6 @@ PHASE_END_LEAD = 20e-9
 # pdh moves some 2 ns before it crosses 90 % of VDDH and the presets inject as it falls, so
 # the preset nodes are read this long before that crossing
 RELEASE_LEAD = 100e-9
-# the clock rises a quarter period in; steps are read in the first 5 ns after each edge
-EDGE_WINDOW = 5e-9
 REST_CYCLES = 2
 REST_WINDOW = 4
 
@@ -185,8 +183,7 @@ def wakeup_record(table, vdd, vddh, period, release):
             rests.append((kind, interpolate(times, wave(f"v(xdut.{gate})"), at)))
 
     # longest accepted step after the clock edges that follow pd release
-    edges = [edge for edge in clock_edges(period / 4, period, times[-1]) if edge > release]
-    edge_step, _ = longest_edge_step(times, edges, EDGE_WINDOW)
+    edge_step, _ = edge_step_after(times, period / 4, period, release)
 
     return {"settled": settled, "errors": errors, "pdh_to_phase": rises[0] - pdh_low[0], "edge_step": edge_step,
             "first_phase": falls[0] - rises[0], "gate_rest": rest_toward_on(rests, vdd)}

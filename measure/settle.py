@@ -1,15 +1,21 @@
 from measure import MeasureError
 
 
+def _first_in_band(values, target, tolerance):
+    """Index of the first value from which every later value is within tolerance of target."""
+    index = len(values) - 1
+    while index > 0 and abs(values[index - 1] - target) <= tolerance:
+        index -= 1
+    return index
+
+
 def settle_time(times, values, target, tolerance, start):
     """Time after start from which the waveform stays within tolerance of target to its end."""
     if len(times) != len(values) or not times:
         raise MeasureError("no waveform")
     if abs(values[-1] - target) > tolerance:
         raise MeasureError(f"ends {values[-1] - target:+.4g} from target, outside {tolerance:g}")
-    index = len(values) - 1
-    while index > 0 and abs(values[index - 1] - target) <= tolerance:
-        index -= 1
+    index = _first_in_band(values, target, tolerance)
     if index == 0:
         return max(0.0, times[0] - start)
     # crossing into the band, interpolated
@@ -45,9 +51,7 @@ def settled_since(moments, samples, target, tolerance, start):
         raise MeasureError("no samples")
     if abs(samples[-1] - target) > tolerance:
         raise MeasureError(f"last sample {samples[-1] - target:+.4g} from target, outside {tolerance:g}")
-    index = len(samples) - 1
-    while index > 0 and abs(samples[index - 1] - target) <= tolerance:
-        index -= 1
+    index = _first_in_band(samples, target, tolerance)
     if moments[index] < start:
         raise MeasureError("samples begin before the start")
     return moments[index] - start

@@ -1,5 +1,8 @@
 from measure import MeasureError
 
+# steps are read in the first 5 ns after each clock edge
+EDGE_WINDOW = 5e-9
+
 
 def clock_edges(delay, period, stop):
     """Start of every clock ramp, rising and falling, from delay to stop."""
@@ -40,3 +43,10 @@ def longest_edge_step(times, edges, window, tolerance=1e-12):
     if where is None:
         raise MeasureError("no time point within the windows after the clock edges")
     return longest, where
+
+
+def edge_step_after(times, delay, period, release, window=EDGE_WINDOW):
+    """Longest accepted step within window after the clock edges that follow release, with
+    the edge it follows. The clock rises at delay and has the given period."""
+    edges = [edge for edge in clock_edges(delay, period, times[-1]) if edge > release]
+    return longest_edge_step(times, edges, window)

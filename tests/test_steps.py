@@ -1,7 +1,7 @@
 import unittest
 
 from measure import MeasureError
-from measure.steps import clock_edges, longest_edge_step
+from measure.steps import edge_step_after, clock_edges, longest_edge_step
 
 
 class ClockEdges(unittest.TestCase):
@@ -63,6 +63,28 @@ class LongestEdgeStep(unittest.TestCase):
             longest_edge_step([0.0, 2.0, 1.0, 3.0], [1.0], 1.0)
         with self.assertRaises(MeasureError):
             longest_edge_step([0.0, 1.0, 2.0], [5.0], 1.0)
+
+
+class EdgeStepAfter(unittest.TestCase):
+    # clock at delay 1 and period 4, so edges at 1, 3, 5, 7 and 9; release at 4 keeps 5 and 7
+    # (9 has no whole window in the record)
+    TIMES = [0.0, 1.0, 2.5, 3.0, 3.1, 3.3, 3.6, 5.0, 5.2, 5.4, 5.6, 7.0, 7.3, 7.6, 9.0]
+
+    def test_only_edges_after_release_count(self):
+        # the 1.5 step after the edge at 1 is before release; after 5 the longest is 0.2,
+        # after 7 it is 0.3
+        step, edge = edge_step_after(self.TIMES, 1.0, 4.0, 4.0, window=0.5)
+        self.assertAlmostEqual(step, 0.3)
+        self.assertEqual(edge, 7.0)
+
+    def test_earlier_release_takes_the_earlier_edges(self):
+        step, edge = edge_step_after(self.TIMES, 1.0, 4.0, 0.5, window=0.5)
+        self.assertAlmostEqual(step, 1.5)
+        self.assertEqual(edge, 1.0)
+
+    def test_no_edge_after_release_fails(self):
+        with self.assertRaises(MeasureError):
+            edge_step_after(self.TIMES, 1.0, 4.0, 8.0, window=0.5)
 
 
 if __name__ == "__main__":
