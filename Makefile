@@ -8,7 +8,7 @@ LONG = build/segdom-long.toml
 CROSS = build/segdom-crossings.toml
 
 .PHONY: test unit signoff conversion conversion-corners trim-samples supply-order crossings layout lvs-schematic extraction \
-	layout-picture
+	layout-picture datasheet
 
 # TESTS AND SIGN-OFF
 test: unit signoff
@@ -87,3 +87,13 @@ extraction: layout
 # picture for the documentation, drawn from the current GDS
 layout-picture: layout
 	GDS=build/gds/integrator1_core.gds PNG=doc/integrator1_layout.png $(KLAYOUT) -zz -r layout/render.py
+
+# DATASHEET
+# RUN is a signoff output folder, and COMMIT must be the commit that it was run on.
+RUN ?= build/signoff/segdom
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) $(COMMIT) > doc/datasheet.md.new || { rm -f doc/datasheet.md.new; exit 1; }
+	mv doc/datasheet.md.new doc/datasheet.md
+	$(PYTHON) doc/plots.py $(RUN)

@@ -1,0 +1,7 @@
+# Test sheet
+
+From {{run}} at {{commit}}.
+
+{{spec_table}}
+
+{{spec_rows}}
