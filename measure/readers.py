@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 from measure import MeasureError
@@ -82,3 +83,29 @@ def need(info, *names):
     if missing:
         raise MeasureError(f"missing {', '.join(missing)}")
     return [info[name] for name in names]
+
+
+def printed_values(text, names, kind=float):
+    """Values that a tool printed as 'name = value', one line each, in the order of names.
+
+    A name that is missing, printed twice or not followed by a single value of kind raises.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(.*?)\s*", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} printed twice")
+        try:
+            value = kind(word)
+        except ValueError:
+            raise MeasureError(f"{name} is '{word}', not a {kind.__name__}") from None
+        if kind is float and not math.isfinite(value):
+            raise MeasureError(f"{name} is '{word}', not finite")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"not printed: {', '.join(missing)}")
+    return [found[name] for name in names]
