@@ -3,16 +3,35 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
+from measure.agreement import largest_difference, ones_error
 from measure.decode import weighted_count
 from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.sinc3 import bits_from_levels
 from measure.steps import edge_step_after
+from model.params import measure as block_parameters
+from model.run import Model
 
 FULL_SCALE = 0.9
+# the model's integrator outputs are compared over the first cycles, where every cycle's
+# charge still shows
+COMPARED_CYCLES = 16
 
 
-def main(folder):
+def run_header(folder):
+    """This run's models, options, temperature and corner parameters: the lines that signoff
+    wrote into its deck ahead of the cells."""
+    deck = (folder / "run.sp").read_text().splitlines()
+    for index, line in enumerate(deck):
+        if line.strip().lower() == ".include cells.spice":
+            header = folder / "model_header.spice"
+            header.write_text("\n".join(deck[:index]) + "\n")
+            return header
+    raise MeasureError("run.sp has no line '.include cells.spice'")
+
+
+def conversion(folder):
+    """Decode the record and print its figures; returns what the agreement needs."""
     info = read_info(folder / "conversion_info.txt")
     vin, vdd, period, cycles, delay, release = need(info, "vin_dc", "vdd", "period", "cycles", "clock_delay", "pd_release")
     cycles = int(cycles)
@@ -36,6 +55,37 @@ def main(folder):
     step, edge = edge_step_after(times, delay, period, release)
     print(f"edge_step_ns = {step * 1e9:.4f}")
     print(f"longest step after the clock edge at {edge * 1e6:.4f} us")
+    return {"vin": vin, "period": period, "cycles": cycles, "bits": bits, "times": times, "middles": middles,
+            "table": table}
+
+
+def agreement(folder, record):
+    """Run the model beside the record and print how far the two lie apart."""
+    vin, period, cycles, bits = record["vin"], record["period"], record["cycles"], record["bits"]
+    times, middles, table = record["times"], record["middles"], record["table"]
+
+    # The model starts from the same reset state and first decision, with block parameters
+    # simulated at this corner. Each integrator holds its output through phase 1, so both are
+    # read in the middle of the phase 1 that follows each phase 2.
+    params = block_parameters(run_header(folder), folder / "cells.spice", folder / "model_blocks")
+    model = Model(folder / "model", params).run(cycles, vin_dc=vin)
+    print(f"model_ones = {sum(model['bit'])}")
+    print(f"ones_error = {abs(ones_error(model['bit'], bits, cycles))}")
+    worst = 0.0
+    for stage in ("1", "2"):
+        plus, minus = column(table, f"v(xdut.out{stage}p)"), column(table, f"v(xdut.out{stage}n)")
+        circuit = [interpolate(times, plus, at + period / 2) - interpolate(times, minus, at + period / 2)
+                   for at in middles[:COMPARED_CYCLES]]
+        difference, where = largest_difference(model[f"out{stage}"], circuit, COMPARED_CYCLES)
+        print(f"out{stage}_difference_mv = {difference * 1e3:.3f}")
+        print(f"integrator {stage}: largest difference in cycle {where}, model {model[f'out{stage}'][where]:.4f} V,"
+              f" circuit {circuit[where]:.4f} V")
+        worst = max(worst, difference)
+    print(f"integrator_difference_mv = {worst * 1e3:.3f}")
+
+
+def main(folder):
+    agreement(folder, conversion(folder))
 
 
 if __name__ == "__main__":

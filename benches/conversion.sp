@@ -26,10 +26,10 @@ set wr_singlescale
 * time points within a femtosecond of each other after a breakpoint stay apart
 set numdgt=15
 set wr_vecnames
-save v(dout) v(xdut.p2)
+save v(dout) v(xdut.p2) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 tran $&period $&stop 0 $&tmax uic
 rusage time totiter accept rejected
 echo "vin_dc $&vin_dc vdd $&vdd period $&period cycles $&cycles clock_delay $&clock_delay pd_release $&pd_release" > conversion_info.txt
-wrdata conversion_waves.txt v(dout) v(xdut.p2)
+wrdata conversion_waves.txt v(dout) v(xdut.p2) v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .endc
 .end

@@ -1,15 +1,13 @@
-import math
 import os
 import sys
 from pathlib import Path
 
 from benches.icarus import simulate
 from measure import MeasureError
-from measure.decode import ideal_loop
 from measure.readers import printed_values
 from measure.sinc3 import sinc3_words
+from model.run import IDEAL, Model
 
-PERIOD = 7.8125e-6
 FULL_SCALE = 0.9
 DECIMATION = 64
 # 1028 words after the two that the decimator drops
@@ -20,14 +18,13 @@ SOURCES = [ROOT / "rtl" / "sinc3_decimator.sv", ROOT / "benches" / "decimator_tb
 
 
 def stream(folder, cycles):
-    """Bits of the ideal loop for a -6 dBFS sine on a slow ramp of +/-0.3 of full scale.
+    """Bits of the real-number model for a -6 dBFS sine on a slow ramp of +/-0.3 of full scale.
 
-    Together they reach +/-0.8 of full scale near the ends of the record.
+    Together they reach +/-0.8 of full scale near the ends of the record. The model runs with
+    ideal amplifiers and its kT/C noise, because no corner bears on the logic.
     """
-    inputs = [FULL_SCALE * (0.5 * math.sin(2 * math.pi * SINE_HZ * index * PERIOD)
-                            + 0.3 * (2 * index / (cycles - 1) - 1))
-              for index in range(cycles)]
-    return ideal_loop(inputs, cycles, FULL_SCALE)
+    model = Model(folder / "model", IDEAL)
+    return model.run(cycles, amplitude=0.5 * FULL_SCALE, frequency=SINE_HZ, ramp=0.3 * FULL_SCALE)["bit"]
 
 
 def compare(folder, bits_path, words_path):

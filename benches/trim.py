@@ -7,7 +7,10 @@ from benches.session import Session, SessionError
 from measure import MeasureError
 from measure.drift import drift_per_cycle, input_offset
 from measure.readers import column, interpolate, read_table
+from measure.sinc3 import sinc3_words
 from measure.steps import edge_step_after
+from model.params import measure as block_parameters
+from model.run import Model
 
 PERIOD = 7.8125e-6
 # the conversion deck's longest step
@@ -20,6 +23,10 @@ SAMPLING_CAP = 200e-15
 INTEGRATING_CAP = 800e-15
 LSB = 1.5e-3
 FULL_INJECTION = 15 * LSB
+FULL_SCALE = 0.9
+DECIMATION = 64
+# words averaged for one offset reading on the model, after the two that start the filter
+WORDS = 64
 SPINIT = """set num_threads=1
 osdi {osdi}/psp103.osdi
 osdi {osdi}/psp103_nqs.osdi
@@ -107,6 +114,23 @@ def search(offset):
     return best, residuals, untrimmed
 
 
+def decimated_offset(model, code):
+    """Input-referred offset in volts read as production does: input shorted, the mean sinc3
+    word of the model's bit stream at this code."""
+    record = model.run((WORDS + 2) * DECIMATION, vin_dc=0.0, trim=code)
+    words = sinc3_words(record["bit"], DECIMATION)[-WORDS:]
+    return FULL_SCALE * (2.0 * sum(words) / len(words) / DECIMATION ** 3 - 1.0)
+
+
+def production_trim(folder, untrimmed):
+    """The production trim search on the model of this sample, whose amplifier offset is the
+    one that the transistor bench read at code 0."""
+    params = block_parameters(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder / "model_blocks")
+    params["ota1"]["offset_v"] = untrimmed
+    model = Model(folder / "model", params)
+    return search(lambda code: decimated_offset(model, code))
+
+
 def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     bench = Bench(folder, vdd)
@@ -121,6 +145,16 @@ def main(folder):
                 if neighbour in residuals:
                     print(f"residual_{label}_mv = {residuals[neighbour] * 1e3:.4f}")
             print(f"repeat_uv = {abs(repeat - untrimmed) * 1e6:.3f}")
+
+            # PRODUCTION TRIM ON THE MODEL
+            code, model_residuals, model_untrimmed = production_trim(folder, untrimmed)
+            print(f"model_offset_untrimmed_mv = {model_untrimmed * 1e3:.4f}")
+            print(f"model_trim_code = {code}")
+            print(f"model_offset_trimmed_mv = {model_residuals[code] * 1e3:.4f}")
+            print(f"model_code_distance = {abs(code - best)}")
+            print(f"model_code_match = {int(code == best)}")
+            if code in residuals:
+                print(f"offset_at_model_code_mv = {residuals[code] * 1e3:.4f}")
         else:
             # injection at full code without mismatch, against 15 LSB of 1.5 mV
             zero = bench.offset(0)

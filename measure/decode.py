@@ -28,19 +28,13 @@ def weighted_count(bits, full_scale):
 
 
 def ideal_loop(vin, cycles, full_scale, first=-1):
-    """Decisions of the ideal loop from zero state; the first decision is given, not taken.
-
-    vin is one input for the whole record, or a sequence of one input for each cycle.
-    """
-    inputs = list(vin) if isinstance(vin, (list, tuple)) else [vin] * cycles
-    if len(inputs) != cycles:
-        raise MeasureError(f"{len(inputs)} inputs for {cycles} cycles")
+    """Decisions of the ideal loop from zero state; the first decision is given, not taken."""
     first_integrator = second_integrator = 0.0
     bits = []
-    for index, level in enumerate(inputs):
+    for index in range(cycles):
         decision = first if index == 0 else (1 if second_integrator > 0 else -1)
         bits.append(1 if decision > 0 else 0)
         feedback = decision * full_scale
-        first_integrator, second_integrator = (first_integrator + B1 * (level - feedback),
+        first_integrator, second_integrator = (first_integrator + B1 * (vin - feedback),
                                                second_integrator + A2 * first_integrator - B2 * feedback)
     return bits

@@ -4,7 +4,7 @@ import tempfile
 import unittest
 from pathlib import Path
 
-from benches.conversion import main
+from benches.conversion import conversion as main
 from measure import MeasureError
 from measure.decode import ideal_loop
 

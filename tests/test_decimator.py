@@ -4,7 +4,6 @@ from pathlib import Path
 
 from benches.decimator_bench import CYCLES, compare, stream
 from measure import MeasureError
-from measure.decode import ideal_loop
 from measure.orfs import annotation_gaps, route_violations, worst_slacks
 from measure.readers import printed_values
 from measure.sinc3 import sinc3_words
@@ -81,14 +80,9 @@ class Timing(unittest.TestCase):
 
 
 class Stimulus(unittest.TestCase):
-    def test_inputs_for_each_cycle(self):
-        self.assertEqual(ideal_loop([0.3] * 200, 200, 0.9), ideal_loop(0.3, 200, 0.9))
-        self.assertNotEqual(ideal_loop([0.3] * 100 + [-0.3] * 100, 200, 0.9), ideal_loop(0.3, 200, 0.9))
-        with self.assertRaises(MeasureError):
-            ideal_loop([0.3] * 199, 200, 0.9)
-
     def test_words_reach_both_ends(self):
-        words = sinc3_words(stream(None, CYCLES))
+        with tempfile.TemporaryDirectory() as name:
+            words = sinc3_words(stream(Path(name), CYCLES))
         self.assertGreaterEqual(len(words), 1000)
         self.assertLess(min(words), 0.15 * 64 ** 3)
         self.assertGreater(max(words), 0.85 * 64 ** 3)

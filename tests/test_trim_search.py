@@ -1,6 +1,8 @@
 import unittest
 
-from benches.trim import search
+from benches.trim import decimated_offset, search
+from measure import MeasureError
+from measure.decode import ideal_loop
 
 
 def linear(untrimmed, lsb=1.5e-3, gain=1.0):
@@ -45,6 +47,39 @@ class Search(unittest.TestCase):
         offset, _ = linear(0.1e-3)
         best, residuals, _ = search(offset)
         self.assertEqual(best, 0)
+
+
+class StreamModel:
+    """Stands in for the model: the ideal loop at an input of offset + code * lsb."""
+
+    def __init__(self, offset, lsb=1.5e-3, bits=None):
+        self.offset, self.lsb, self.bits = offset, lsb, bits
+
+    def run(self, cycles, vin_dc=0.0, trim=0):
+        if self.bits is not None:
+            return {"bit": [self.bits] * cycles}
+        return {"bit": ideal_loop(vin_dc + self.offset + trim * self.lsb, cycles, 0.9)}
+
+
+class DecimatedOffset(unittest.TestCase):
+    def test_reads_the_input(self):
+        for offset in (4.0e-3, -2.5e-3):
+            self.assertAlmostEqual(decimated_offset(StreamModel(offset), 0), offset, delta=0.05e-3)
+        self.assertAlmostEqual(decimated_offset(StreamModel(4.0e-3), -2), 1.0e-3, delta=0.05e-3)
+
+    def test_full_scale_ends(self):
+        self.assertAlmostEqual(decimated_offset(StreamModel(0, bits=1), 0), 0.9, places=9)
+        self.assertAlmostEqual(decimated_offset(StreamModel(0, bits=0), 0), -0.9, places=9)
+
+    def test_garbled_stream(self):
+        with self.assertRaises(MeasureError):
+            decimated_offset(StreamModel(0, bits=2), 0)
+
+    def test_search_on_stream(self):
+        model = StreamModel(7.9e-3)
+        best, residuals, _ = search(lambda code: decimated_offset(model, code))
+        self.assertEqual(best, -5)
+        self.assertAlmostEqual(residuals[best], 0.4e-3, delta=0.05e-3)
 
 
 if __name__ == "__main__":
