@@ -9,6 +9,7 @@ from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.sinc3 import bits_from_levels
 from measure.steps import edge_step_after
+from model.params import CELLS, SimulationError
 from model.params import measure as block_parameters
 from model.run import Model
 
@@ -28,6 +29,18 @@ def run_header(folder):
             header.write_text("\n".join(deck[:index]) + "\n")
             return header
     raise MeasureError("run.sp has no line '.include cells.spice'")
+
+
+def block_netlist(folder):
+    """The run's cells, and the schematic of each cell that the block benches need and the run
+    lacks. OTA1 and the trim arrays sit inside the drawn core here, whose extraction keeps no
+    subcircuit of them, so their schematics come from spice/, as signoff reads them."""
+    cells = (folder / "cells.spice").read_text()
+    defined = {line.split()[1].lower() for line in cells.splitlines() if line.lower().startswith(".subckt")}
+    missing = [name for name in CELLS if name not in defined]
+    netlist = folder / "model_cells.spice"
+    netlist.write_text(cells + "".join((Path("spice") / f"{name}.spice").read_text() for name in missing))
+    return netlist
 
 
 def conversion(folder):
@@ -67,7 +80,7 @@ def agreement(folder, record):
     # The model starts from the same reset state and first decision, with block parameters
     # simulated at this corner. Each integrator holds its output through phase 1, so both are
     # read in the middle of the phase 1 that follows each phase 2.
-    params = block_parameters(run_header(folder), folder / "cells.spice", folder / "model_blocks")
+    params = block_parameters(run_header(folder), block_netlist(folder), folder / "model_blocks")
     model = Model(folder / "model", params).run(cycles, vin_dc=vin)
     print(f"model_ones = {sum(model['bit'])}")
     print(f"ones_error = {abs(ones_error(model['bit'], bits, cycles))}")
@@ -91,5 +104,5 @@ def main(folder):
 if __name__ == "__main__":
     try:
         main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
+    except (MeasureError, SimulationError) as error:
         sys.exit(f"conversion: {error}")

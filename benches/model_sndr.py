@@ -4,6 +4,7 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.spectrum import coherent_bin, power_spectrum, sndr_db
+from model.params import SimulationError
 from model.params import measure as block_parameters
 from model.run import Model
 
@@ -39,11 +40,11 @@ def main(folder):
         print(f"{name}_slew_v_per_us = {amplifier['slew_v_per_us']:.4g}")
         print(f"{name}_crossover_phase2_khz = {amplifier['crossover_hz']['phase2'] / 1e3:.4g}")
         print(f"{name}_flicker_v2 = {amplifier['noise']['flicker_v2']:.4g}")
-        print(f"{name}_output_white_uv = {amplifier['noise']['output_white_v2'] ** 0.5 * 1e6:.4g}")
+        print(f"{name}_white_nv_rthz = {amplifier['noise']['white_v2_hz'] ** 0.5 * 1e9:.4g}")
 
 
 if __name__ == "__main__":
     try:
         main(Path(os.environ["SIGNOFF_DIR"]))
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, SimulationError, KeyError) as error:
         sys.exit(f"model_sndr: {error}")

@@ -9,6 +9,7 @@ from measure.drift import drift_per_cycle, input_offset
 from measure.readers import column, interpolate, read_table
 from measure.sinc3 import sinc3_words
 from measure.steps import edge_step_after
+from model.params import SimulationError
 from model.params import measure as block_parameters
 from model.run import Model
 
@@ -174,5 +175,5 @@ def main(folder):
 if __name__ == "__main__":
     try:
         main(Path(os.environ["SIGNOFF_DIR"]))
-    except (MeasureError, SessionError, KeyError) as error:
+    except (MeasureError, SessionError, SimulationError, KeyError) as error:
         sys.exit(f"trim: {error}")

@@ -11,7 +11,7 @@ AMPLIFIERS = ("ota1", "ota2")
 def ideal_amplifier():
     return {"gain": [[-1.0, 1e9], [1.0, 1e9]], "offset_v": 0.0, "slew_v_per_us": 1e9,
             "crossover_hz": {"phase1": 1e9, "phase2": 1e9},
-            "noise": {"white_v2_hz": 0.0, "flicker_v2": 0.0, "noise_gain_dc": 1.0, "output_white_v2": 0.0}}
+            "noise": {"white_v2_hz": 0.0, "flicker_v2": 0.0, "noise_gain_dc": 1.0}}
 
 
 # Amplifiers without gain, bandwidth, offset or noise limits, for stimulus that no corner bears
@@ -31,7 +31,7 @@ def params_text(params):
                 f"{name}_slew_v_per_s {amplifier['slew_v_per_us'] * 1e6:.9e}",
                 f"{name}_crossover_phase1_hz {amplifier['crossover_hz']['phase1']:.9e}",
                 f"{name}_crossover_phase2_hz {amplifier['crossover_hz']['phase2']:.9e}",
-                f"{name}_output_white_v2 {noise['output_white_v2']:.9e}",
+                f"{name}_white_v2_hz {noise['white_v2_hz']:.9e}",
                 f"{name}_flicker_v2 {noise['flicker_v2']:.9e}",
                 f"{name}_noise_gain_dc {noise['noise_gain_dc']:.9e}",
             ]

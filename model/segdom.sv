@@ -101,16 +101,17 @@ module segdom_model (
       // units see half of it.
       csel = CTRIM_UNIT * (trim_code < 0 ? -trim_code : trim_code);
       q1 = CS1 * (vin - decision * FULL_SCALE) + trim_code * CTRIM_UNIT * TRIM_STEP
-           + (CS1 + csel / 2.0) * ota1.input_offset() + switched_charge(CS1) + switched_charge(csel / 2.0);
+           + (CS1 + csel / 2.0) * ota1.input_offset() + (CS1 + csel) * ota1.sampled_noise()
+           + switched_charge(CS1) + switched_charge(csel / 2.0);
       cp1 = ota1.summing_wiring(CS1, CI1);
 
       // phase 2, second integrator: Cs21 takes vcm and Cs22 the DAC level
-      q2 = CS21 * sampled + CS22 * (sampled - decision * FULL_SCALE) + (CS21 + CS22) * ota2.input_offset()
-           + switched_charge(CS21) + switched_charge(CS22);
+      q2 = CS21 * sampled + CS22 * (sampled - decision * FULL_SCALE)
+           + (CS21 + CS22) * (ota2.input_offset() + ota2.sampled_noise()) + switched_charge(CS21) + switched_charge(CS22);
       cp2 = ota2.summing_wiring(CS21 + CS22, CI2);
 
-      x1 = ota1.settle(x1, ota1.transfer(x1, q1, CS1 + csel, cp1, CI1), 2) + ota1.held_noise();
-      x2 = ota2.settle(x2, ota2.transfer(x2, q2, CS21 + CS22, cp2, CI2), 2) + ota2.held_noise();
+      x1 = ota1.settle(x1, ota1.transfer(x1, q1, CS1 + csel, cp1, CI1), 2);
+      x2 = ota2.settle(x2, ota2.transfer(x2, q2, CS21 + CS22, cp2, CI2), 2);
       last_decision = decision;
     end
     dout <= (decision > 0);
@@ -134,7 +135,7 @@ module amplifier_model #(
   localparam int  POLES = 7;
 
   // PARAMETERS
-  real offset, slew, tau[1:2], white_out, flicker, noise_gain;
+  real offset, slew, tau[1:2], white, flicker, noise_gain;
   real gain_out[0:63], gain[0:63];
   int  points;
   int  seed;
@@ -145,7 +146,7 @@ module amplifier_model #(
     slew = segdom_params::value({NAME, "_slew_v_per_s"});
     tau[1] = 1.0 / (2.0 * PI * segdom_params::value({NAME, "_crossover_phase1_hz"}));
     tau[2] = 1.0 / (2.0 * PI * segdom_params::value({NAME, "_crossover_phase2_hz"}));
-    white_out = segdom_params::value({NAME, "_output_white_v2"});
+    white = segdom_params::value({NAME, "_white_v2_hz"});
     flicker = segdom_params::value({NAME, "_flicker_v2"});
     noise_gain = segdom_params::value({NAME, "_noise_gain_dc"});
     read_gain();
@@ -245,9 +246,10 @@ module amplifier_model #(
     return sum;
   endfunction
 
-  // thermal noise that the output holds as phase 2 ends
-  function automatic real held_noise();
-    return noise_on ? $sqrt(white_out) * normal() : 0.0;
+  // Thermal noise on the summing node as phase 2 ends: the input density through the closed
+  // loop's single pole at the phase-2 crossover, whose noise bandwidth is pi/2 times it.
+  function automatic real sampled_noise();
+    return noise_on ? $sqrt(white / (4.0 * tau[2])) * normal() : 0.0;
   endfunction
 
 endmodule

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 def amplifier(gain=1e9, slew=1e9, crossover=1e9, noise_gain=1.25):
     return {"gain": [[-1.0, gain], [1.0, gain]], "offset_v": 0.0, "slew_v_per_us": slew,
             "crossover_hz": {"phase1": crossover, "phase2": crossover},
-            "noise": {"white_v2_hz": 0.0, "flicker_v2": 1e-12, "noise_gain_dc": noise_gain, "output_white_v2": 1e-8}}
+            "noise": {"white_v2_hz": 1e-14, "flicker_v2": 1e-12, "noise_gain_dc": noise_gain}}
 
 
 def params(**first):
