@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.agreement import largest_difference, ones_error
+from measure.agreement import largest_difference, ones_error, same_decisions
 from measure.decode import weighted_count
 from measure.edges import pulse_middles
 from measure.readers import column, interpolate, need, read_info, read_table
@@ -84,12 +84,19 @@ def agreement(folder, record):
     model = Model(folder / "model", params).run(cycles, vin_dc=vin)
     print(f"model_ones = {sum(model['bit'])}")
     print(f"ones_error = {abs(ones_error(model['bit'], bits, cycles))}")
+    # Once a decision differs the two feed back opposite DAC charges, so the outputs are
+    # compared over the cycles before that; a tie of the ideal loop at +/-0.6 V (the second
+    # integrator at exactly zero in cycle 3) lets noise decide it either way.
+    compared = same_decisions(model["bit"], bits, COMPARED_CYCLES)
+    print(f"compared_cycles = {compared}")
+    if compared == 0:
+        raise MeasureError("the first decisions differ")
     worst = 0.0
     for stage in ("1", "2"):
         plus, minus = column(table, f"v(xdut.out{stage}p)"), column(table, f"v(xdut.out{stage}n)")
         circuit = [interpolate(times, plus, at + period / 2) - interpolate(times, minus, at + period / 2)
-                   for at in middles[:COMPARED_CYCLES]]
-        difference, where = largest_difference(model[f"out{stage}"], circuit, COMPARED_CYCLES)
+                   for at in middles[:compared]]
+        difference, where = largest_difference(model[f"out{stage}"], circuit, compared)
         print(f"out{stage}_difference_mv = {difference * 1e3:.3f}")
         print(f"integrator {stage}: largest difference in cycle {where}, model {model[f'out{stage}'][where]:.4f} V,"
               f" circuit {circuit[where]:.4f} V")

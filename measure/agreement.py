@@ -23,3 +23,13 @@ def largest_difference(model, circuit, cycles):
         if gap > worst:
             worst, where = gap, cycle
     return worst, where
+
+
+def same_decisions(model_bits, circuit_bits, cycles):
+    """Number of leading cycles, at most cycles, in which both made the same decision."""
+    for cycle in range(min(cycles, len(model_bits), len(circuit_bits))):
+        if model_bits[cycle] != circuit_bits[cycle]:
+            return cycle
+    if min(len(model_bits), len(circuit_bits)) < cycles:
+        raise MeasureError(f"records of {len(model_bits)} and {len(circuit_bits)} decisions, {cycles} needed")
+    return cycles

@@ -1,7 +1,7 @@
 import unittest
 
 from measure import MeasureError
-from measure.agreement import largest_difference, ones_error
+from measure.agreement import largest_difference, ones_error, same_decisions
 
 
 class OnesError(unittest.TestCase):
@@ -31,3 +31,15 @@ class LargestDifference(unittest.TestCase):
             largest_difference([0.1], [0.1, 0.2], 2)
         with self.assertRaises(MeasureError):
             largest_difference([float("nan"), 0.0], [0.1, 0.2], 2)
+
+
+class SameDecisions(unittest.TestCase):
+    def test_first_parting(self):
+        self.assertEqual(same_decisions([0, 1, 1, 0], [0, 1, 0, 0], 4), 2)
+        self.assertEqual(same_decisions([0, 1, 0, 0], [0, 1, 1, 0], 4), 2)
+        self.assertEqual(same_decisions([0, 1, 1, 0, 1], [0, 1, 1, 0, 0], 4), 4)
+        self.assertEqual(same_decisions([1, 1], [0, 1], 2), 0)
+
+    def test_refuses_short_records(self):
+        with self.assertRaises(MeasureError):
+            same_decisions([0, 1], [0, 1, 1], 3)
