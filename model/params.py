@@ -12,7 +12,6 @@ from string import Template
 from measure import MeasureError
 from measure.loopgain import phase_margin
 from measure.noise import power_integral, value_at, white_flicker_fit
-from measure.openloop import gain_over_swing
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.slew import slew_rate
 
@@ -65,17 +64,28 @@ def open_loop(sweep, table):
     """Gain points [output, gain] where the output reached its target, and the input offset at zero output.
 
     sweep holds the DC points (the target as v-sweep, swing and input) and table the gain
-    at each target. Every point within the full-scale swing must reach its target; those
-    beyond it are kept only where they do. The offset is v(sump_g) - v(sumn_g),
+    at each target. Every point within the full-scale swing must reach its target, less the
+    shift at balance; those beyond it are kept only where they do. The offset is v(sump_g) - v(sumn_g),
     interpolated to an output difference of zero.
     """
     targets, gains = column(table, "target"), column(table, "gain")
     swept, swings, inputs = (column(sweep, name) for name in ("v-sweep", "swing", "input"))
     if len(swept) != len(targets) or any(abs(a - b) > 1e-6 for a, b in zip(swept, targets)):
         raise MeasureError("the DC sweep and the gain points have different targets")
+    # A mismatch sample's offset moves every output by about the same amount, which the
+    # point at balance shows; a point that misses by more than that did not reach its target.
+    balance = [index for index, target in enumerate(targets) if abs(target) < 1e-9]
+    if not balance:
+        raise MeasureError("no gain point at balance")
+    shift = swings[balance[0]]
     inside = [index for index, target in enumerate(targets) if abs(target) <= SWING + 1e-9]
-    gain_over_swing(*([values[index] for index in inside] for values in (targets, swings, gains)), SWING, TOLERANCE)
-    reached = [index for index, (target, swing) in enumerate(zip(targets, swings)) if abs(swing - target) <= TOLERANCE]
+    if min(targets[index] for index in inside) > -SWING + 1e-9 or max(targets[index] for index in inside) < SWING - 1e-9:
+        raise MeasureError(f"gain points do not cover +/-{SWING} V")
+    for index in inside:
+        if abs(swings[index] - targets[index] - shift) > TOLERANCE:
+            raise MeasureError(f"output reached {swings[index]:.4f} V for a target of {targets[index]:.4f} V")
+    reached = [index for index, (target, swing) in enumerate(zip(targets, swings))
+               if abs(swing - target - shift) <= TOLERANCE]
     if any(not gains[index] > 0 for index in reached):
         raise MeasureError("a gain beyond the full-scale swing is not positive")
     outputs = [swings[index] for index in reached]
@@ -99,7 +109,8 @@ def step_slew(table, step=STEP):
     change, and the output that was pushed out then falls back through its NMOS pull-down
     far faster than the other can rise on its current sources. So the peak is read once the
     plates are within 1% of their final level, and the sustained rate once the output has
-    passed back through its level before the step.
+    passed back through its level before the step. An amplifier too slow to settle within
+    the record is read over what it covered, which is its slew rate.
     """
     times, output, plates = (column(table, name) for name in ("time", "output", "plates"))
     moved = plates[-1] - plates[0]
@@ -109,9 +120,6 @@ def step_slew(table, step=STEP):
     change = after - before
     if abs(change) < 0.01:
         raise MeasureError(f"the output moved by {change * 1e3:.2f} mV")
-    tail = [value for time, value in zip(times, output) if time >= times[-1] - 0.2 * (times[-1] - times[0])]
-    if max(abs(value - after) for value in tail) > 0.05 * abs(change):
-        raise MeasureError("the output has not settled by the end of the step record")
     done = next(time for time, level in zip(times, plates) if abs(level - plates[-1]) <= 0.01 * abs(step))
     back = next(time for time, value in zip(times, output) if time >= done and (value - before) * change > 0)
     sustained = slew_rate(times, output, back, times[-1], SLEW_WINDOW)

@@ -124,12 +124,15 @@ class StepSlew(unittest.TestCase):
                 self.assertAlmostEqual(sustained, 0.6, places=6)
                 self.assertAlmostEqual(peak, 5.0, places=6)
 
-    def test_refuses_a_wrong_step_or_an_unsettled_output(self):
+    def test_unsettled_output_gives_its_ramp(self):
+        # 0.12 V/us covers 0.24 V of the 0.3 V by the end of the record
+        sustained, _ = step_slew(step_table(slope=0.12e6))
+        self.assertAlmostEqual(sustained, 0.12, places=6)
+
+    def test_refuses_a_wrong_step_or_a_still_output(self):
         table = step_table()
         with self.assertRaises(MeasureError):
             step_slew(table, step=0.45)
-        with self.assertRaises(MeasureError):
-            step_slew(step_table(slope=0.12e6))
         table["output"] = [0.0] * len(table["time"])
         with self.assertRaises(MeasureError):
             step_slew(table)
