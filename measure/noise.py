@@ -57,28 +57,6 @@ def _solve(matrix, vector):
     return [rows[index][size] / rows[index][index] for index in range(size)]
 
 
-def power_integral(freq, values, low, high):
-    """Integral of values over f from low to high, with values taken as a power of f between points.
-
-    That reading is exact for a flat stretch and for a roll-off of any slope, where a
-    trapezoid on a logarithmic sweep would overstate the tail.
-    """
-    _spectrum(freq, values, "integral")
-    if not freq[0] <= low < high <= freq[-1] * (1 + 1e-9):
-        raise MeasureError(f"{low:g} to {high:g} Hz is outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
-    total = 0.0
-    for f1, g1, f2, g2 in zip(freq, values, freq[1:], values[1:]):
-        start, stop = max(f1, low), min(f2, high)
-        if start >= stop:
-            continue
-        power = math.log(g2 / g1) / math.log(f2 / f1)
-        if abs(power + 1) < 1e-9:
-            total += g1 * f1 * math.log(stop / start)
-        else:
-            total += g1 * f1 / (power + 1) * ((stop / f1) ** (power + 1) - (start / f1) ** (power + 1))
-    return total
-
-
 def value_at(freq, values, at):
     """A spectrum's value at one frequency, interpolated in log-log."""
     _spectrum(freq, values, "spectrum")

@@ -11,7 +11,7 @@ from string import Template
 
 from measure import MeasureError
 from measure.loopgain import phase_margin
-from measure.noise import power_integral, value_at, white_flicker_fit
+from measure.noise import value_at, white_flicker_fit
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.slew import slew_rate
 
@@ -29,7 +29,7 @@ SLEW_WINDOW = 10e-9
 # Above the hump that current noise falls as 1/f^2 and grows several times from tt to fast,
 # so the fit carries a 1/f^2 term for it.
 FIT_BAND = (2e3, 3e5)
-OUTPUT_BAND = (1e4, 1e9)
+GAIN_AT = 1e4
 SPINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -127,32 +127,26 @@ def step_slew(table, step=STEP):
     return sustained * 1e-6, peak * 1e-6
 
 
-def noise(table):
-    """Input noise fit, closed-loop noise gain and the output's thermal variance.
+def noise(table, crossover_hz):
+    """Input noise fit and closed-loop noise gain.
 
     ngspice has no periodic noise analysis, so these come from .noise with the phase-2
-    switches held closed and are estimates of what a clocked integrator does.
+    switches held closed and are estimates of what a clocked integrator does. The fit stays
+    below a quarter of the loop's crossover, where the test source still stands for the
+    amplifier's input; above it the referred density rises with the closed loop's roll-off.
     """
     freq, inoise, onoise = (column(table, name) for name in ("frequency", "inoise_spectrum", "onoise_spectrum"))
     if not all(value > 0 for value in inoise + onoise):
         raise MeasureError("a noise density is not positive")
-    white, flicker, steep, error = white_flicker_fit(freq, [value ** 2 for value in inoise], *FIT_BAND)
+    low, high = FIT_BAND[0], min(FIT_BAND[1], crossover_hz / 4)
+    if high < 5 * low:
+        raise MeasureError(f"a crossover of {crossover_hz:.4g} Hz leaves no band to fit the noise in")
+    white, flicker, steep, error = white_flicker_fit(freq, [value ** 2 for value in inoise], low, high)
     transfer = [(out / into) ** 2 for out, into in zip(onoise, inoise)]
 
-    # The output's thermal variance is its own noise less the fitted flicker and 1/f^2 parts.
-    # The input white level times the integral of the transfer would overstate it several
-    # times, because the test source still reaches the outputs at about a fifth up to 1 GHz
-    # while the output noise itself falls away above 10 MHz.
-    thermal = power_integral(freq, [value ** 2 for value in onoise], *OUTPUT_BAND)
-    thermal -= flicker * power_integral(freq, [gain / f for gain, f in zip(transfer, freq)], *OUTPUT_BAND)
-    thermal -= steep * power_integral(freq, [gain / f ** 2 for gain, f in zip(transfer, freq)], *OUTPUT_BAND)
-    if not thermal > 0:
-        raise MeasureError("the fitted flicker and 1/f^2 noise exceed the output noise")
-
     # Below about 1 kHz the 1 Gohm DC paths set the loop, so the gain is read at 10 kHz.
-    return {"white_v2_hz": white, "flicker_v2": flicker,
-            "noise_gain_dc": math.sqrt(value_at(freq, transfer, OUTPUT_BAND[0])),
-            "output_white_v2": thermal, "steep_v2hz": steep, "fit_error": error}
+    return {"white_v2_hz": white, "flicker_v2": flicker, "noise_gain_dc": math.sqrt(value_at(freq, transfer, GAIN_AT)),
+            "steep_v2hz": steep, "fit_error": error}
 
 
 # SIMULATION
@@ -198,10 +192,10 @@ def amplifier(name, header, netlist, folder):
     gain, offset = open_loop(read_table(work / "params_dc.txt"), read_table(work / "params_gain.txt"))
     tail, pullup = need(read_info(work / "params_op.txt"), "tail", "pullup")
     slew, peak = step_slew(read_table(work / "params_step.txt"))
-    return {"gain": gain, "offset_v": offset,
-            "crossover_hz": {f"phase{phase}": crossover(read_table(work / f"params_loop{phase}.txt")) for phase in (1, 2)},
+    crossovers = {f"phase{phase}": crossover(read_table(work / f"params_loop{phase}.txt")) for phase in (1, 2)}
+    return {"gain": gain, "offset_v": offset, "crossover_hz": crossovers,
             "slew_v_per_us": slew, "slew_peak_v_per_us": peak,
-            "noise": noise(read_table(work / "params_noise.txt")),
+            "noise": noise(read_table(work / "params_noise.txt"), crossovers["phase2"]),
             "tail_a": tail, "pullup_a": pullup, "cpu_s": cpu}
 
 
@@ -238,7 +232,6 @@ def figures(found):
                   (f"{name}_flicker_corner_hz", spectrum["flicker_v2"] / spectrum["white_v2_hz"]),
                   (f"{name}_noise_fit_error_pct", spectrum["fit_error"] * 100),
                   (f"{name}_noise_gain", spectrum["noise_gain_dc"]),
-                  (f"{name}_output_noise_uv", math.sqrt(spectrum["output_white_v2"]) * 1e6),
                   (f"{name}_tail_na", ota["tail_a"] * 1e9),
                   (f"{name}_pullup_na", ota["pullup_a"] * 1e9),
                   (f"{name}_cpu_s", ota["cpu_s"])]

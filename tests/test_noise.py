@@ -2,7 +2,7 @@ import math
 import unittest
 
 from measure import MeasureError
-from measure.noise import power_integral, value_at, white_flicker_fit
+from measure.noise import value_at, white_flicker_fit
 
 
 def sweep(start=10.0, stop=1e9, per_decade=20):
@@ -57,33 +57,6 @@ class WhiteFlickerFit(unittest.TestCase):
         # a density that falls to the top of the band is no white floor
         with self.assertRaises(MeasureError):
             white_flicker_fit(freq, [1e-10 / f - 1e-16 for f in freq], 2e3, 3e5)
-
-
-class PowerIntegral(unittest.TestCase):
-    def test_flat_transfer(self):
-        freq = sweep()
-        self.assertAlmostEqual(power_integral(freq, [1.6 ** 2] * len(freq), 1e4, 1e9) / (2.56 * (1e9 - 1e4)), 1, places=9)
-
-    def test_single_pole(self):
-        freq = sweep()
-        corner = 1e6
-        values = [4 / (1 + (f / corner) ** 2) for f in freq]
-        exact = 4 * corner * (math.atan(1e9 / corner) - math.atan(1e4 / corner))
-        self.assertAlmostEqual(power_integral(freq, values, 1e4, 1e9) / exact, 1, delta=0.01)
-
-    def test_one_over_f_and_partial_intervals(self):
-        freq = sweep()
-        values = [1 / f for f in freq]
-        self.assertAlmostEqual(power_integral(freq, values, 1.5e4, 3.3e6), math.log(3.3e6 / 1.5e4), places=9)
-
-    def test_refuses_bands_outside_the_sweep(self):
-        freq = sweep(start=1e3, stop=1e8)
-        values = [1.0] * len(freq)
-        for low, high in ((1e2, 1e6), (1e4, 1e9), (1e6, 1e5)):
-            with self.subTest(low=low, high=high), self.assertRaises(MeasureError):
-                power_integral(freq, values, low, high)
-        with self.assertRaises(MeasureError):
-            power_integral(freq, [0.0] * len(freq), 1e4, 1e6)
 
 
 class ValueAt(unittest.TestCase):

@@ -142,23 +142,28 @@ class Noise(unittest.TestCase):
     def test_known_spectrum_through_a_flat_gain(self):
         for steep in (0.0, 4e-7):
             with self.subTest(steep=steep):
-                found = noise(noise_table(steep=steep))
+                found = noise(noise_table(steep=steep), 1.2e6)
                 self.assertAlmostEqual(found["white_v2_hz"] / 1.7e-14, 1, places=5)
                 self.assertAlmostEqual(found["flicker_v2"] / 1.3e-10, 1, places=5)
                 self.assertAlmostEqual(found["steep_v2hz"], steep, delta=1e-4 * 4e-7)
                 self.assertAlmostEqual(found["noise_gain_dc"], 1.6, places=6)
-                # only the white part counts: 1.6^2 x 1.7e-14 x (1 GHz - 10 kHz)
-                self.assertAlmostEqual(found["output_white_v2"] / (2.56 * 1.7e-14 * (1e9 - 1e4)), 1, places=4)
+
+    def test_band_follows_a_slow_loop(self):
+        # a crossover of 100 kHz fits up to 25 kHz, and still finds the spectrum
+        found = noise(noise_table(), 1e5)
+        self.assertAlmostEqual(found["white_v2_hz"] / 1.7e-14, 1, places=5)
+        with self.assertRaises(MeasureError):
+            noise(noise_table(), 3e4)
 
     def test_refuses_missing_or_bad_densities(self):
         table = noise_table()
         table["inoise_spectrum"][40] = 0.0
         with self.assertRaises(MeasureError):
-            noise(table)
+            noise(table, 1e6)
         table = noise_table()
         del table["onoise_spectrum"]
         with self.assertRaises(MeasureError):
-            noise(table)
+            noise(table, 1e6)
 
 
 class Figures(unittest.TestCase):
@@ -166,7 +171,7 @@ class Figures(unittest.TestCase):
         ota = {"gain": gain, "offset_v": 50e-6, "crossover_hz": {"phase1": 1.2e6, "phase2": 1.0e6},
                "slew_v_per_us": 0.6, "slew_peak_v_per_us": 5.0, "tail_a": 286e-9, "pullup_a": 262e-9, "cpu_s": 7.0,
                "noise": {"white_v2_hz": 1.6e-14, "flicker_v2": 1.6e-10, "noise_gain_dc": 1.6,
-                         "output_white_v2": 1.6e-7, "steep_v2hz": 0.0, "fit_error": 0.03}}
+                         "steep_v2hz": 0.0, "fit_error": 0.03}}
         return dict(figures({"ota1": ota, "ota2": ota}))
 
     def test_balance_and_lowest_gain_in_both_orders(self):
@@ -183,7 +188,6 @@ class Figures(unittest.TestCase):
         self.assertAlmostEqual(found["ota1_crossover_phase2_khz"], 1000.0)
         self.assertAlmostEqual(found["ota1_white_nv_rthz"], math.sqrt(1.6e-14) * 1e9)
         self.assertAlmostEqual(found["ota1_flicker_corner_hz"], 1e4)
-        self.assertAlmostEqual(found["ota1_output_noise_uv"], math.sqrt(1.6e-7) * 1e6)
 
 
 class Log(unittest.TestCase):
