@@ -56,7 +56,8 @@ is built but not yet met is on the pending list with its figure.
      - Switched trim units multiply OTA1 offset and flicker noise by (Cs1 + Csel)/Cs1.
      - minor
      - At most 150 fF is switched (factor 1.75); OTA1 input devices are 25 um² each.
-     - model_sndr at the largest code, not built yet
+     - model_sndr prints the SNDR at code 15, the end of the range, held by the project
+       row sndr_full_trim at every corner
    * - R7
      - CI time was estimated too low and a transient without TMAX steps at tstep.
      - minor
@@ -66,7 +67,9 @@ is built but not yet met is on the pending list with its figure.
      - The ones count over 128 cycles barely sees a2, b2 or OTA gain.
      - minor
      - The agreement bench also prints the largest integrator difference over 16 cycles.
-     - agreement bench, not built yet
+     - the conversion run prints integrator_difference_mv beside ones_error, over the
+       cycles of the first 16 before the first differing decision; tests/test_model.py
+       shows that a copy of the model with a2 halved moves it
    * - R9
      - The plan overstated the QFG overdrive at the slow corner (0.37 V, not 0.7 V).
      - minor

@@ -97,6 +97,8 @@ doc/crossings.md, read on an earlier netlist.
 | topswitch, pdswitch, dacgate, inverter | spice/ | small switches and gates |
 | integrator1_core | spice/integrator1_core.spice, layout/integrator1.py | drawn core of the first integrator: OTA1, its QFG switches, Cs1, Ci1, trim arrays, top-plate switches and presets |
 | integrator1, integrator2, segdom | spice/ | parents, included by the benches |
+| model | model/segdom.sv, model/params.py | real-number model of the loop, and the block benches that give its parameters |
+| sinc3_decimator | rtl/sinc3_decimator.sv, flow/ | sinc3 decimator by 64 and its OpenROAD flow |
 
 The top cell segdom has the ports vdd, vddh, vss, clk, pd, vinp, vinn, vrefp, vrefn, vcm,
 vcmi, ibias, trimlo, trimhi, trim0 to trim4 and dout. trim4 is the sign: a positive code
@@ -125,6 +127,90 @@ comparator stays in reset through the first strobe, so the first decision of a c
 always -1, and the integrators start from the zero charge of the presets. pd must be high
 while either supply ramps.
 
+## Real-number model
+
+model/segdom.sv is a real-number SystemVerilog model of the loop that advances one clock
+cycle at each rising edge, run in Icarus (model/run.py). Each integrator conserves charge
+on its summing node with the OTA's open-loop gain A taken from a table over the output,
+
+    out' (Ci + (Ci + Cp + Cs)/A) = out (Ci + (Ci + Cp)/A) + charge
+
+and then settles toward that value for the 3.8 us of the phase, slewing at the OTA's rate
+until the error is below slew times tau and then with the single pole of the loop's
+crossover. The first integrator's charge holds the input and DAC charge on Cs1, the trim
+charge (code x 10 fF x 30 mV), the OTA offset and 1/f noise on Cs1 and half the selected
+trim units, the thermal noise of the summing node sampled through the loop's pole, and the
+kT/C charge of every switched capacitor (Cs1, the selected trim units, Cs21, Cs22). The
+CMFB capacitors move common-mode charge only, which the differential model leaves out.
+Phase 1 settles OTA1 after Cs21 and Cs22 come onto its output. The summing-node wiring Cp
+follows from the closed-loop noise gain 1 + (Cs + Cp)/Ci. Noise comes from fixed seeds,
+and the first decision after reset is -1, as on the circuit.
+
+Every amplifier figure comes from model/params.py, which simulates each OTA in the
+fixture of its loop bench (benches/ota1_fixture.inc, benches/ota2_fixture.inc) at the corner
+being judged, through signoff's header and netlist: the open-loop gain over the output
+swing (a DC sweep), the loop crossover in both phases (.ac), the differential slew rate
+after a 0.9 V bottom-plate step (.tran), the offset at zero output, and the input noise
+(.noise) fitted as white plus 1/f below a quarter of the crossover. ngspice has no periodic
+noise analysis, so the noise figures are an estimate. Nothing is typed in by hand. The
+block benches take 13 to 31 s of CPU a corner, and the model 10 s for the 66,560 cycles of
+model_sndr.
+
+model_sndr runs a -6 dBFS sine at 56.6 Hz (bin 29 of 65,536 after 1,024 cycles of
+start-up), and measure/spectrum.py reads the SNDR in the 250 Hz band from a
+Blackman-Harris window. The same bench prints the SNDR with the trim at code 15, where the
+switched trim units raise OTA1's offset and 1/f noise the most (row sndr_full_trim). The
+in-band noise is mostly OTA1's 1/f noise and the kT/C of Cs1.
+
+Each conversion record also runs the model from the same reset state with the block
+benches of its own corner, and prints model_ones, ones_error (the agreement row) and,
+unlocked, integrator_difference_mv. The last compares both integrator outputs, read in the
+middle of the phase 1 after each phase 2, over the cycles of the first 16 before the first
+differing decision. At ±0.6 V the ideal loop puts the second integrator exactly at zero in
+cycle 3, so noise decides that cycle's bit either way. The drawn first integrator
+integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.365 V against 0.375 V at
+0.6 V and tt, in the conversion record of this commit), which the model, built from the
+schematic, does not know. A copy of the model with a2 halved moves the figure
+(tests/test_model.py).
+
+## Decimator
+
+rtl/sinc3_decimator.sv turns the bit stream into a 19-bit unsigned word every 64 clocks,
+with a sinc3 response (three integrators at the bit rate, three differentiators at the word
+rate). A stream of all ones gives 262144, so the input is 0.9 V x (word / 131072 - 1). din is
+taken at the rising clock edge, half a period after the comparator decides. After reset,
+valid first rises at the third word boundary and is high for one cycle with each word.
+
+| port | direction | description |
+|---|---|---|
+| clk | in | modulator clock, 128 kHz |
+| rst | in | synchronous, active high |
+| din | in | modulator bit, 1 is +full scale |
+| word[18:0] | out | sinc3 word, decimation 64 |
+| valid | out | one cycle with each word |
+
+decimator_bench runs the model (ideal amplifiers and its kT/C noise, because no corner bears
+on the logic) for a -6 dBFS sine on a slow ramp that together reach ±0.8 of full scale,
+and a self-checking testbench compares every word with measure/sinc3.py, a direct
+convolution written independently of the RTL. decimator_reset holds rst with din unknown
+and counts unknown output bits over 400 cycles after it. flow/decimator.py takes the RTL
+through the stock OpenROAD flow of the kit (flow/decimator/config.mk) with the slow and fast
+Liberty, then times the routed database once at each corner with a 5% derate and prints
+the worst setup and hold slack and the router's violation count.
+
+## Production trim
+
+The production procedure shorts the input, reads the offset as the mean of 64 sinc3 words
+of the model's bit stream, and searches the sign-magnitude code with the binary search and
+neighbour check of the transistor bench (benches/trim.py). It runs on each of the ten
+mismatch samples inside the trim bench, after the transistor search of that sample: the
+model takes its block parameters from the block benches at the sample's seed and its
+OTA1 offset from the transistor bench at code 0. The bench prints the model's code and
+residual, the distance to the transistor search's code (row trim_model_code, at most one
+code) and whether they match (trim_model_match, printed). The model's trim array has exact
+binary weights, while the drawn array's steps between neighbouring codes reach 3.7 mV
+(sample 1, codes -7 and -8), so the two searches can part by one code.
+
 ## Running
 
 signoff is a tool that the project needs; it is installed on the build machine and is not
@@ -138,6 +224,7 @@ part of the project. Only a run whose last line reads SIGNOFF PASS is signed off
 | `make extraction` | extracts the drawn core with signoff and writes its exact reduction (layout/reduce_extraction.py), which the whole-modulator benches simulate |
 | `make layout-picture` | redraws doc/integrator1_layout.png from the GDS |
 | `make conversion-corners`, `make trim-samples`, `make supply-order`, `make crossings` | longer runs outside CI (doc/crossings.md has the crossings) |
+| `make datasheet RUN=build/signoff/segdom COMMIT=...` | writes doc/datasheet.md from doc/datasheet.in.md and the run's spec/values.csv, and draws the datasheet plots from the run's bench folders (needs matplotlib) |
 
 `.ci/run` installs what these need and runs `make test`. `make trim-samples` uses
 build/segdom-long.toml, a copy of the configuration with every time-out twenty times longer.

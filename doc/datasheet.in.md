@@ -104,18 +104,24 @@ first integrator drifts by the offset every period. A binary search on sign and 
 followed by a check of both neighbours of the chosen code, keeps the code with the smallest
 residual.
 
+In production the offset is read from the decimated words instead: the input is shorted, the
+mean of 64 words gives the offset, and the same search picks the code. This procedure is run
+on the real-number model of each mismatch sample in the trim bench (rows trim_model_residual
+and trim_model_code).
+
 ## Decimator
 
 The decimator is a sinc3 filter with a decimation of 64, which gives one word every 64
 clock periods (2 kHz). A word runs from 0 (every bit -1) to 262144 (every bit +1), so it
 takes 19 bits, and the input is 0.9 V × (word / 131072 - 1). The filter spans three words
-of input, so the first two words after reset are not settled.
+of input, so the first two words after reset are dropped and valid first rises at the third
+word boundary.
 
 | port | direction | width | use |
 |---|---|---|---|
 | clk | input | 1 | the modulator clock |
-| rst_n | input | 1 | reset, active low |
-| bit_in | input | 1 | dout of the modulator |
+| rst | input | 1 | reset, synchronous, active high |
+| din | input | 1 | dout of the modulator, taken at the rising clock edge |
 | word | output | 19 | filtered word, unsigned |
 | valid | output | 1 | high for one clock period with each new word |
 
