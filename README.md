@@ -24,11 +24,14 @@ signoff/segdom.toml simulates it from the exact reduction of its extraction, cap
 only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
 are not met stand in signoff/pending.
 
-Every figure below is from the `.ci/run` of commit 4e5f619 on a clean clone (8 cores), which
-ended SIGNOFF OPEN for signoff/segdom.toml (32 of 42 items passed, every failing item on the
-pending list, the circuit fault caught) and SIGNOFF PASS for signoff/integrator1.toml. Every
-whole-modulator record ran to its end. The source is the drawn core's reduced extraction
-with the other blocks as schematics, except where the last column says schematic.
+Every figure below is from the `.ci/run` of commit ef76936 on a clean clone (8 cores), which
+ended SIGNOFF OPEN for signoff/segdom.toml (43 of 45 items passed, the two failing rows on the
+pending list, the three planted faults caught) and SIGNOFF PASS for signoff/integrator1.toml.
+Every whole-modulator record ran to its end. Its transistor figures equal those of the CI
+run of 4e5f619; no circuit changed between the two commits. The source is the drawn core's
+reduced extraction with the other blocks as schematics, except where the last column says
+schematic, model (the real-number model with block parameters simulated at the same corner)
+or logic. doc/datasheet.md is generated from the same run (`make datasheet`).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -58,6 +61,16 @@ with the other blocks as schematics, except where the last column says schematic
 | offset_trimmed, 10 mismatch samples | within ±1 mV | -0.832 to 0.229 | | | trim |
 | trim_repeat (project) | at most 10 uV | 0 on every sample | | | trim |
 | power | at most 5 uW | 2.43 | | | power (1.79 uW from VDD, 0.64 uW from VDDH) |
+| sndr | at least 68 dB | 82.38 | 82.43 | 81.37 | model_sndr, model |
+| sndr_stretch (printed) | 74 dB | 82.38 | 82.43 | 81.37 | model_sndr, model |
+| sndr_full_trim (project, code 15) | at least 68 dB | 79.43 | 79.59 | 78.93 | model_sndr, model |
+| agreement, three inputs | at most 4 counts | 0 | 0 | 0 | conversion, model against the record |
+| trim_model_residual (project), 10 samples | within ±1 mV | -0.699 to 0.416 | | | trim, model |
+| trim_model_code (project), 10 samples | at most 1 code | 0 or 1 | | | trim, model against transistors |
+| trim_model_match (printed) | 1 | 0.4 | | | trim, model against transistors |
+| decimator_bench, decimator_coverage | 0 failures, at least 1000 words | 0, 1028 | | | decimator_bench, logic |
+| decimator_reset | 0 unknown bits | 0 | | | decimator_reset, logic |
+| decimator_route, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3796.8 (slow), 0.132 (fast) | | | decimator_flow, logic |
 
 Every record's longest step within 5 ns after a clock edge was 0.51 ns or less (the rows
 conversion_edge_step, trim_edge_step, power_edge_step, qfg_line_edge_step and
@@ -168,10 +181,13 @@ unlocked, integrator_difference_mv. The last compares both integrator outputs, r
 middle of the phase 1 after each phase 2, over the cycles of the first 16 before the first
 differing decision. At ±0.6 V the ideal loop puts the second integrator exactly at zero in
 cycle 3, so noise decides that cycle's bit either way. The drawn first integrator
-integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.365 V against 0.375 V at
-0.6 V and tt, in the conversion record of this commit), which the model, built from the
-schematic, does not know. A copy of the model with a2 halved moves the figure
-(tests/test_model.py).
+integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.3649 V against 0.3750 V at
+0.6 V and tt, in the CI run of ef76936), which the model, built from the schematic, does not
+know. In that run ones_error was 0 on all nine records; no decision differed within the
+first 16 cycles, and integrator_difference_mv was 5.7 to 17.7 mV at 0.05 and 0.6 V and 62.5
+to 76.5 mV at -0.6 V, where the second integrator of the circuit stood 62 to 77 mV from the
+model's in cycle 15 (70.0 mV against 1.6 mV at tt) while the first stayed within 14 mV. A
+copy of the model with a2 halved moves the figure (tests/test_model.py).
 
 ## Decimator
 
@@ -209,7 +225,9 @@ OTA1 offset from the transistor bench at code 0. The bench prints the model's co
 residual, the distance to the transistor search's code (row trim_model_code, at most one
 code) and whether they match (trim_model_match, printed). The model's trim array has exact
 binary weights, while the drawn array's steps between neighbouring codes reach 3.7 mV
-(sample 1, codes -7 and -8), so the two searches can part by one code.
+(sample 1, codes -7 and -8), so the two searches can part by one code. In the CI run of
+ef76936 they parted by one code on six of the ten samples, each time with the model's code
+one smaller in magnitude, and the model's residual stayed within -0.699 to 0.416 mV.
 
 ## Running
 
@@ -266,13 +284,17 @@ included), on the conversion deck's options:
 The power-up devices of the level shifters, the pre line and the cmbias mirror added about
 1.3% iterations a period at tt; the CPU difference between the first two lines is the load.
 
-The `.ci/run` of 4e5f619 on a clean clone took 47 min 41 s of wall time and 310 min of CPU
-(user and system) on 8 cores. The spec check of signoff/segdom.toml took 2473 s: eight
-conversion records ran together first (about 22 min), and the ninth ran beside the trim
-search, wake-up, qfg_line and the other benches; the planted driver fault took 378 s after
-it, and signoff/integrator1.toml ran beside (its qfg_line 681 s). The conversion records
-used 200.5 min of analysis time (1043 to 1434 s each). On 2 cores the same 310 CPU minutes would
-take at least 155 min against the 120-minute limit; it would need about 200 CPU minutes,
-so a running cycle of about 6 s (simulation_cost in signoff/pending). The run before, of
-b6178ef, took 61 min 7 s and 407 CPU minutes with the trim search and the power record on
+The `.ci/run` of ef76936 on a clean clone took 54 min 54 s of wall time on 8 cores; its CPU
+total was not recorded. The spec check of signoff/segdom.toml took 2779 s, the three planted
+faults 498 s after it, and signoff/integrator1.toml ran beside (its spec check 628 s). The
+nine conversion records, each also running the model and its block benches, used 197.0 min
+of analysis time (1229 to 1412 s each; 2078 to 2358 iterations, 457 to 500 accepted and 125
+to 148 rejected points a period, as in the run of 4e5f619). The `.ci/run` of 4e5f619 took
+47 min 41 s of wall time and 310 min of CPU (user and system) on 8 cores: the spec check
+2473 s, eight conversion records together first (about 22 min) and the ninth beside the trim
+search, wake-up, qfg_line and the other benches, the planted driver fault 378 s after it.
+Its conversion records used 200.5 min of analysis time (1043 to 1434 s each). On 2 cores the
+same 310 CPU minutes would take at least 155 min against the 120-minute limit; it would need
+about 200 CPU minutes, so a running cycle of about 6 s (simulation_cost in signoff/pending).
+The run before, of b6178ef, took 61 min 7 s and 407 CPU minutes with the trim search and the power record on
 reltol 3e-4 and 1e-4 and the start at VDD on three inputs.
