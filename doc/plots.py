@@ -16,7 +16,7 @@ from benches.wakeup import COMMON_MODES, PHASE_END_LEAD, VCM, CM_BAND, input_fig
 from measure import MeasureError
 from measure.edges import fall_middles
 from measure.linefit import line_fit
-from measure.readers import column, interpolate, need, read_info, read_table
+from measure.readers import column, interpolate, need, printed_values, read_info, read_table
 
 DOC = ROOT / "doc"
 BAND = 250.0
@@ -28,20 +28,15 @@ SIZE = (7, 4.5)
 DPI = 100
 
 
-def read_figures(path):
-    """Figures printed as 'name = number' in a bench log."""
+def logged(path, *names):
+    """Figures that a bench printed as 'name = number' in its log, read as the benches read them."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, word = line.partition(" = ")
-        if equals:
-            try:
-                figures[name.strip()] = float(word)
-            except ValueError:
-                pass
-    return figures
+    try:
+        return printed_values(path.read_text(), names)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def save(figure, name, run):
@@ -80,7 +75,7 @@ def conversion_points(spec, corner):
     points = []
     for folder in folders:
         applied, = need(read_info(folder / "conversion_info.txt"), "vin_dc")
-        decoded, = need(read_figures(folder / "post.log"), "decoded_mv")
+        decoded, = logged(folder / "post.log", "decoded_mv")
         points.append((applied, decoded / 1e3))
     return sorted(points)
 
@@ -113,12 +108,12 @@ def wakeup(spec, run):
     vdd, release, count = need(read_info(folder / "wakeup_info.txt"), "vdd", "pd_release", "records")
     if count < 1 or count != int(count):
         raise MeasureError(f"{folder / 'wakeup_info.txt'}: {count:g} records")
-    figures = read_figures(folder / "post.log")
+    inputs = [need(read_info(folder / f"wakeup_input_{index}.txt"), "vin_dc")[0]
+              for index in range(1, int(count) + 1)]
+    wakes = logged(folder / "post.log", *[input_figure(vin) for vin in inputs])
     figure, panels = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for index in range(1, int(count) + 1):
+    for index, (vin, wake) in enumerate(zip(inputs, wakes), start=1):
         colour = f"C{index - 1}"
-        vin, = need(read_info(folder / f"wakeup_input_{index}.txt"), "vin_dc")
-        wake, = need(figures, input_figure(vin))
         table = read_table(folder / f"wakeup_waves_{index}.txt")
         times = column(table, "time")
         shifted = [(time - release) * 1e6 for time in times]
