@@ -7,7 +7,7 @@ from benches.session import Session, SessionError
 from measure import MeasureError
 from measure.drift import drift_per_cycle, input_offset
 from measure.readers import column, interpolate, read_table
-from measure.sinc3 import sinc3_words
+from measure.sinc3 import sinc3_words, word_volts
 from measure.steps import edge_step_after
 from model.params import SimulationError
 from model.params import measure as block_parameters
@@ -120,7 +120,7 @@ def decimated_offset(model, code):
     word of the model's bit stream at this code."""
     record = model.run((WORDS + 2) * DECIMATION, vin_dc=0.0, trim=code)
     words = sinc3_words(record["bit"], DECIMATION)[-WORDS:]
-    return FULL_SCALE * (2.0 * sum(words) / len(words) / DECIMATION ** 3 - 1.0)
+    return word_volts(sum(words) / len(words), FULL_SCALE, DECIMATION)
 
 
 def production_trim(folder, untrimmed):

@@ -30,13 +30,17 @@ def sinc3_words(bits, decimation=64):
     return words
 
 
-def decode(bits, full_scale, decimation=64):
-    """DC input in volts from the last sinc3 word of a 0/1 bit stream.
+def word_volts(word, full_scale, decimation=64):
+    """Input in volts of a sinc3 word, or of a mean of words.
 
     A word of decimation**3 means every bit was 1, which is +full_scale.
     """
-    word = sinc3_words(bits, decimation)[-1]
     return full_scale * (2.0 * word / decimation ** 3 - 1.0)
+
+
+def decode(bits, full_scale, decimation=64):
+    """DC input in volts from the last sinc3 word of a 0/1 bit stream."""
+    return word_volts(sinc3_words(bits, decimation)[-1], full_scale, decimation)
 
 
 def check_bits(bits):
