@@ -29,6 +29,9 @@ XCMFB outp outn vcm cmbias cmctl_f p1 p1b p2 p2b low vdd 0 cmfb
 VDP sump_g sump dc 0 ac 0
 VDN sumn_g sumn dc 0 ac 0 180
 VCI cmctl_o cmctl_f dc 0 ac 0
+* cmctl's wiring in the drawn core less its coupling to ibias, which ota1 carries; on the
+* CMFB side of the break, where it divides the output common mode on its way to cmctl
+XWCT cmctl_f 0 cparasitic c=32f
 
 * INTEGRATOR
 XCIP0 sump outp cap_cmim w=5.72u l=5.72u

@@ -12,7 +12,7 @@ set wr_vecnames
 op
 let tail = abs(@n.xota.xmt.nsg13_lv_pmos[ids])
 let stage2 = abs(@n.xota.xm8p.nsg13_lv_pmos[ids]) + abs(@n.xota.xm8n.nsg13_lv_pmos[ids])
-let supply = tail + stage2 + abs(@n.xota.xmb.nsg13_lv_pmos[ids]) + abs(@n.xota.xmr.nsg13_lv_pmos[ids])
+let supply = tail + stage2 + abs(@n.xota.xmb.nsg13_lv_pmos[ids]) + abs(@n.xota.xmrs.nsg13_lv_pmos[ids])
 echo "outp $&v(outp) outn $&v(outn) sump $&v(sump) sumn $&v(sumn) tail $&tail supply $&supply" > loop_op.txt
 alter @vdp[acmag] = 0.5
 alter @vdn[acmag] = 0.5

@@ -5,6 +5,11 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 * CMFB capacitors and QFG gates start at VDD, again with uic. An operating point is not
 * asked for, because the presets and refresh devices hold those nodes elsewhere.
 .param vin_dc=0.05 pd_release=6u clk_level={vdd} span=120u tmax=100n
+* At -0.6 V the first integrator takes its largest step (-0.375 V, d = +1 after a run of
+* -1) every few periods, and its record runs long_span, so that several of those steps
+* fall after the wake-up; the start at VDD and the power-up record keep span. one_record = 1
+* runs one record alone, at vin_dc.
+.param long_span=200u one_record=0
 .include benches/modulator.inc
 
 * SOLVER
@@ -70,6 +75,13 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 + v(xdut.xint2.xsrnp.xcn.1)={start_level} v(xdut.xint2.xsrnp.xcp.1)={start_level}
 + v(xdut.xint2.xsrpn.xcn.1)={start_level} v(xdut.xint2.xsrpn.xcp.1)={start_level}
 .include build/extracted/integrator1_core.start.ic
+* The trim code is 0, so the complement of each magnitude bit, driven by its inverter in the
+* drawn core, is at VDD from the first time point. Started at 0 V beside cmctl, which starts
+* at VDD, they leave the first time point at tt without a solution
+* (doc/failures/ota1-cm-ringing.md).
+.ic v(xdut.xint1.xcore.xtrp_mb0)={vdd} v(xdut.xint1.xcore.xtrp_mb1)={vdd} v(xdut.xint1.xcore.xtrp_mb2)={vdd}
++ v(xdut.xint1.xcore.xtrp_mb3)={vdd} v(xdut.xint1.xcore.xtrn_mb0)={vdd} v(xdut.xint1.xcore.xtrn_mb1)={vdd}
++ v(xdut.xint1.xcore.xtrn_mb2)={vdd} v(xdut.xint1.xcore.xtrn_mb3)={vdd}
 .endif
 
 .csparam vdd={vdd}
@@ -77,6 +89,8 @@ wakeup: whole modulator from power-up, VDDH before VDD, then pd release
 .csparam period={period}
 .csparam pd_release={pd_release}
 .csparam stop={span + pd_release}
+.csparam long_stop={long_span + pd_release}
+.csparam one_record={one_record}
 .csparam powerup_stop={pd_release + 1u}
 .csparam vin_dc={vin_dc}
 .csparam vdd_first={vdd_first}
@@ -115,6 +129,10 @@ if $&start_vdd > 0.5
   let records = 1
   set inputs = ( -0.6 )
 end
+if $&one_record > 0.5
+  let records = 1
+  set inputs = ( $&vin_dc )
+end
 echo "vdd $&vdd vddh $&vddh period $&period pd_release $&pd_release records $&records powerup_only $&vdd_first start_vdd $&start_vdd" > wakeup_info.txt
 
 * RECORDS
@@ -123,7 +141,16 @@ foreach vin $inputs
   let record = record + 1
   alter @vinp[dc] = 0.55 + $vin/2
   alter @vinn[dc] = 0.55 - $vin/2
-  tran 50n $&length 0 $&tmax uic
+  let record_length = length
+  let level = $vin
+  if level < 0
+    if $&start_vdd < 0.5
+      if $&vdd_first < 0.5
+        let record_length = long_stop
+      end
+    end
+  end
+  tran 50n $&record_length 0 $&tmax uic
   rusage time totiter accept rejected
   echo "vin_dc $vin" > wakeup_input_{$&record}.txt
   wrdata wakeup_waves_{$&record}.txt v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)

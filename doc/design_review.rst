@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 R1 to R10 come from that review, R11 to R16 from a second reading of the plan and from
 the first transistor runs. N1 to N10 come from the review of the first netlists and V1 to
 V5 from the review of the revised plan; S1, S2, D2 to D4 from the review of the third
-landing and W1 to W3 from the review of the third revision. Where a row says open, its fix
+landing and W1 to W3 from the review of the third revision; C1 from a wake-up run of
+the drawn core at fast devices with both supplies low. Where a row says open, its fix
 is not built yet. Each row names the bench or run that covers it. A bench that
 is built but not yet met is on the pending list with its figure.
 
@@ -268,3 +269,9 @@ is built but not yet met is on the pending list with its figure.
        6 ns after an edge; evidence is every CI record running to the end, and the edge-step
        rows.
      - conversion and trim in CI; the edge-step rows
+   * - C1
+     - On the drawn core OTA1's common mode rang after large steps (x pole near crossover),
+       11.6 mV at fast, 1.08 V, 3.0 V.
+     - serious
+     - Three-unit replica MR, MX (doc/failures/ota1-cm-ringing.md).
+     - wakeup_ff_low; wakeup_n600mv over 200 us

@@ -26,8 +26,8 @@ OTA1 = {
     "MO1P": ("nmos", 0.15, 0.13, 1, "o1p", "pd", "vss"),
     "MO1N": ("nmos", 0.15, 0.13, 1, "o1n", "pd", "vss"),
     "MRS": ("pmos", 1, 0.13, 1, "xr", "pd", "vdd"),
-    "MR": ("pmos", 0.5, 1, 1, "x", "cmctl", "xr"),
-    "MX": ("nmos", 0.5, 2, 1, "x", "x", "vss"),
+    **{f"MR{k}": ("pmos", 0.5, 1, 1, "x", "cmctl", "xr") for k in range(3)},
+    **{f"MX{k}": ("nmos", 0.5, 2, 1, "x", "x", "vss") for k in range(3)},
     "MXOFF": ("nmos", 0.15, 0.13, 1, "x", "pd", "vss"),
     "M6P": ("nmos", 2, 2, 1, "cp", "o1p", "vss"),
     "M6N": ("nmos", 2, 2, 1, "cn", "o1n", "vss"),
@@ -49,10 +49,10 @@ OTA1_ROWS = [
     ("caps", "vss", ["RZP", "CCP", "CCN:m", "RZN:m"]),
     ("nmos", "vss", ["M7P", "M6P", "MO1P", "M3P0", "M3N0", "M3P1", "M3N1", "M3P2", "M3N2", "M3P3",
                      "M3N3:m", "M3P4:m", "M3N4:m", "M3P5:m", "M3N5:m", "M3P6:m", "M3N6:m", "MO1N:m", "M6N:m", "M7N:m"]),
-    ("nmos", "vss", ["MCD1", "MCD2", "MCOFF", "MIN", "MXOFF", "MX"]),
+    ("nmos", "vss", ["MCD1", "MCD2", "MCOFF", "MIN", "MXOFF", "MX0", "MX1", "MX2"]),
     ("pmos", "vdd", ["M8P", "M9P", "MT:f", "M9N:m", "M8N:m"]),
     ("pmos", "tail", ["M1P0", "M1N0", "M1N1:m", "M1P1:m"]),
-    ("pmos", "vdd", ["MB", "MCB", "MBOFF", "MIP", "MRS", "MR"]),
+    ("pmos", "vdd", ["MB", "MCB", "MBOFF", "MIP", "MRS", "MR0", "MR1", "MR2"]),
 ]
 OTA1_PORTS = {"inp": "sumn", "inn": "sump", "outp": "outp", "outn": "outn", "cmctl": "cmctl",
               "ibias": "ibias", "pd": "pd", "vdd": "vdd", "vss": "vss"}

@@ -43,11 +43,18 @@ XMO1P o1p pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.
 XMO1N o1n pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * FIRST-STAGE COMMON MODE
-* The loads follow cmctl through a one-unit replica of the cmctl-driven second-stage loads,
-* so the stage-1 balance fixes cmctl at the ibias diode voltage and the second stage at 13 units.
+* The loads follow cmctl through a replica of the cmctl-driven second-stage loads, so the
+* stage-1 balance fixes cmctl at the ibias diode voltage and the second stage at 13 units.
+* Three units in MR and in MX, at the 20 nA a unit of the loads, put the pole at x (the
+* gates of M3 and MX, about 70 fF of wiring as drawn) three times higher than one unit
+* would, well above the common-mode crossover (doc/failures/ota1-cm-ringing.md).
 XMRS xr pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMR x cmctl xr vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMX x x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR0 x cmctl xr vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR1 x cmctl xr vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMR2 x cmctl xr vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX0 x x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX1 x x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMX2 x x vss vss sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMXOFF x pd vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * OUTPUT STAGE
@@ -67,15 +74,23 @@ XCCP outp zp cap_cmim w=15.22u l=15.22u
 XCCN outn zn cap_cmim w=15.22u l=15.22u
 
 * WIRE LOADS
-XW1 o1p vss cparasitic c=2f
-XW2 o1n vss cparasitic c=2f
-XW3 x vss cparasitic c=1f
-XW4 tail vss cparasitic c=1f
-XW5 ibias vss cparasitic c=1f
-XW6 vbcn vss cparasitic c=0.5f
-XW7 cp vss cparasitic c=0.5f
-XW8 cn vss cparasitic c=0.5f
-XWL0 pdb vss cparasitic c=0.3f
-XWL1 vbcm vss cparasitic c=0.3f
-XWL2 xr vss cparasitic c=0.3f
+* From the extraction of the drawn core (make extraction), which replaces them there; the
+* coupling to quiet nets (pd, pdb, vdd, trim gating) is taken to vss. cmctl's own wiring,
+* about 32 fF besides its coupling to ibias, belongs to the parent and is in the loop
+* fixture.
+XW1 o1p vss cparasitic c=69f
+XW2 o1n vss cparasitic c=60f
+XW1C o1p o1n cparasitic c=7.7f
+XW3 x vss cparasitic c=69f
+XW4 tail vss cparasitic c=19f
+XW5 ibias vss cparasitic c=75f
+XW5C ibias cmctl cparasitic c=12.3f
+XW6 vbcn vss cparasitic c=82f
+XW7 cp vss cparasitic c=5f
+XW8 cn vss cparasitic c=5f
+XW9 zp vss cparasitic c=12f
+XW10 zn vss cparasitic c=12f
+XWL0 pdb vss cparasitic c=78f
+XWL1 vbcm vss cparasitic c=9f
+XWL2 xr vss cparasitic c=5f
 .ends ota1

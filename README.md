@@ -83,7 +83,11 @@ of the loop from that state, whose worst error on the ideal loop over ±0.75 of 
 0.592 mV (tests/test_decode.py).
 
 The wake-up is read 20 ns before the end of every phase, so it moves in steps of half a
-period (3.9 us). Each preset node is within 0.8 mV of its target 100 ns before the release
+period (3.9 us). The -0.6 V record runs 200 us after pd, about 24 periods after the preset
+release, because at -0.6 V the first integrator takes its largest step (-0.375 V) every few
+periods and each step kicks OTA1's output common mode while the amplifier slews; the row
+wakeup_ff_low runs that record at fast devices with VDD 1.08 V and VDDH 3.0 V, where the
+common-mode loop was slowest (doc/failures/ota1-cm-ringing.md). Each preset node is within 0.8 mV of its target 100 ns before the release
 at every corner (wakeup prints them). hv_oxide reads from both supplies settled through
 power-down, wake-up and running cycles; at fast its worst is a CMFB preset on pdh, 3.05 V in
 power-down and 3.08 V in the wake-up window, and 2.11 V in running cycles.
@@ -102,7 +106,7 @@ doc/crossings.md, read on an earlier netlist.
 | qfg_switch | spice/qfg_switch.spice | hv transmission gate with coupling capacitors, rest devices, refresh on pre (NMOS gate) and pdb (PMOS gate), both VDD-level |
 | qfg_driver | spice/qfg_driver.spice | VDD to VDDH level shifter with a power-up state, and hv output inverters |
 | clockgen | spice/clockgen.spice | non-overlapping phases with delayed phases, pd gating, preset timer read by a flip-flop at falling clock edges for pre and pdh, first-decision reset |
-| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi |
+| ota1, ota2 | spice/ota1.spice, spice/ota2.spice | two-stage Miller OTAs in weak inversion, PMOS input at vcmi, first-stage loads set from cmctl through a replica (three units in ota1, one in ota2) |
 | cmfb | spice/cmfb.spice | switched-capacitor CMFB with power-down presets |
 | trim_array | spice/trim_array.spice | 4-bit 10 fF binary array, one per side, sign and magnitude |
 | comparator | spice/comparator.spice | SC level shifter, dynamic latch, SR latch |
@@ -283,6 +287,13 @@ included), on the conversion deck's options:
 
 The power-up devices of the level shifters, the pre line and the cmbias mirror added about
 1.3% iterations a period at tt; the CPU difference between the first two lines is the load.
+
+The three-unit replica of OTA1 (doc/failures/ota1-cm-ringing.md) was compared on the -0.6 V
+wakeup record of 206 us (26.4 periods) at fast devices with VDD 1.08 V and VDDH 3.0 V,
+`signoff sim` of that record alone before and after: 1958 against 1959 Newton iterations,
+434 against 434 accepted and 122 against 121 rejected points a period. The analysis took
+159.3 s against 149.3 s, each beside other runs on the machine, so the points and
+iterations are the figures to compare.
 
 The `.ci/run` of ef76936 on a clean clone took 54 min 54 s of wall time on 8 cores; its CPU
 total was not recorded. The spec check of signoff/segdom.toml took 2779 s, the three planted

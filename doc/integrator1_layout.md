@@ -98,11 +98,14 @@ within 0.12 mV of the reference options.
 | item | figure | source |
 |---|---|---|
 | DRC, kit KLayout deck, one thread | 0 errors | layout |
-| LVS | 409 devices and 32 ports match | layout |
-| wiring capacitance | 4094 fF | extracted layout (capacitance only) |
-| area | 38787 um2 | layout |
+| LVS | 413 devices and 32 ports match | layout |
+| wiring capacitance | 4068 fF | extracted layout (capacitance only) |
+| area | 38837 um2 | layout |
 | sampling_linearity at slow | 7.5 uV (limit 100 uV) | extracted layout, qfg_line |
 | fault cs1_plates_crossed | caught by LVS | layout |
+
+DRC, LVS, wiring and area are of the layout with the three-unit replica in OTA1 (`make
+extraction`, then `signoff run signoff/integrator1.toml --only drc,lvs`).
 
 The first wiring, before the two halves were wired alike, read 225.1 uV on the same bench
 (doc/failures/sampling-linearity.md).
@@ -141,6 +144,9 @@ These figures were read with the amplifiers of commit 9216328, which were taken 
   other, mostly where its stubs run beside and across those of the neighbouring Ci1 units.
   A change of the input between two phase 1 ends goes into the integrator through the
   difference directly, at about 3 % of the change.
+- x, the gates of OTA1's first-stage loads and of their replica diode, carries about 69 fF
+  of wiring, o1p and o1n 69 and 60 fF, ibias 87 fF and cmctl 45 fF; spice/ota1.spice carries
+  these as its wire estimates.
 - OTA1 and the trim rows are wired in channels with side trunks, which is not compact. The
   capacitor array is about a third of the area.
 - In the extracted core MOS devices are renumbered, so a bench can no longer probe an OTA1
