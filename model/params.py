@@ -14,6 +14,7 @@ from measure.loopgain import phase_margin
 from measure.noise import value_at, white_flicker_fit
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.slew import slew_rate
+from measure.trimwiring import offset_ratios
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "model" / "ota_params.sp"
@@ -200,12 +201,14 @@ def amplifier(name, header, netlist, folder):
 
 
 def measure(header, netlist, folder):
-    """Every amplifier figure of the real-number model at the corner that header sets."""
+    """Every amplifier figure of the real-number model at the corner that header sets, and
+    the offset that each trim magnitude samples on the netlist's first-integrator core."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise MeasureError(f"{path}: missing")
     temperature, vdd = corner(header)
-    found = {"temp_c": temperature, "vdd": vdd}
+    found = {"temp_c": temperature, "vdd": vdd,
+             "trim_offset_ratio": offset_ratios(Path(netlist).read_text())}
     for name in TITLES:
         found[name] = amplifier(name, header, netlist, folder)
     return found

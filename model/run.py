@@ -3,6 +3,7 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.readers import column, read_table
+from measure.trimwiring import BITS, unit_ratios
 
 SOURCES = ["model/segdom.sv", "model/segdom_tb.sv"]
 AMPLIFIERS = ("ota1", "ota2")
@@ -16,13 +17,17 @@ def ideal_amplifier():
 
 # Amplifiers without gain, bandwidth, offset or noise limits, for stimulus that no corner bears
 # on (the decimator's bench). The loop keeps its kT/C noise, at 27 C.
-IDEAL = {"temp_c": 27.0, "ota1": ideal_amplifier(), "ota2": ideal_amplifier()}
+IDEAL = {"temp_c": 27.0, "ota1": ideal_amplifier(), "ota2": ideal_amplifier(), "trim_offset_ratio": unit_ratios()}
 
 
 def params_text(params):
     """The model's parameter file from the block benches' figures."""
     try:
         lines = [f"temp_c {params['temp_c']:.6g}"]
+        ratios = params["trim_offset_ratio"]
+        if len(ratios) != 2 ** BITS:
+            raise MeasureError(f"{len(ratios)} trim offset ratios, not {2 ** BITS}")
+        lines += [f"trim_offset_ratio_{magnitude} {ratio:.9e}" for magnitude, ratio in enumerate(ratios)]
         for name in AMPLIFIERS:
             amplifier = params[name]
             noise = amplifier["noise"]

@@ -54,10 +54,14 @@ module segdom_model (
   // BLOCK PARAMETERS
   real temp_c;
   bit  noise_on;
+  // offset that each trim magnitude samples, over that of code 0 (measure/trimwiring.py)
+  real trim_offset_ratio[0:15];
 
   initial begin
     noise_on = !$test$plusargs("noiseless");
     temp_c = segdom_params::value("temp_c");
+    for (int magnitude = 0; magnitude < 16; magnitude++)
+      trim_offset_ratio[magnitude] = segdom_params::value($sformatf("trim_offset_ratio_%0d", magnitude));
   end
 
   amplifier_model #(.NAME("ota1"), .SEED_OFFSET(1)) ota1 ();
@@ -96,13 +100,14 @@ module segdom_model (
       kick = (CS21 * x1 + CS22 * (x1 - last_decision * FULL_SCALE)) / (CS21 + CS22 + CI1);
       sampled = ota1.settle(x1 - kick, x1, 1);
 
-      // phase 2, first integrator: input and DAC on Cs1, the selected trim units on one side.
-      // The amplifier's offset lies between the summing nodes, half on each side, so those
-      // units see half of it.
+      // phase 2, first integrator: input and DAC on Cs1, the trim charge from the enabled
+      // side's bottom plates. The selected units move their top plates on both sides, so the
+      // amplifier's offset and 1/f noise are sampled by Cs1, those units and the drawn wiring
+      // of their top-plate nets, trim_offset_ratio times what code 0 samples.
       csel = CTRIM_UNIT * (trim_code < 0 ? -trim_code : trim_code);
       q1 = CS1 * (vin - decision * FULL_SCALE) + trim_code * CTRIM_UNIT * TRIM_STEP
-           + (CS1 + csel / 2.0) * ota1.input_offset() + (CS1 + csel) * ota1.sampled_noise()
-           + switched_charge(CS1) + switched_charge(csel / 2.0);
+           + CS1 * trim_offset_ratio[trim_code < 0 ? -trim_code : trim_code] * ota1.input_offset()
+           + (CS1 + csel) * ota1.sampled_noise() + switched_charge(CS1) + switched_charge(csel);
       cp1 = ota1.summing_wiring(CS1, CI1);
 
       // phase 2, second integrator: Cs21 takes vcm and Cs22 the DAC level

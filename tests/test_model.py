@@ -5,6 +5,7 @@ from pathlib import Path
 
 from measure import MeasureError
 from measure.agreement import largest_difference
+from measure.trimwiring import unit_ratios
 from model.run import Model
 
 FULL_SCALE = 0.9
@@ -19,7 +20,8 @@ def amplifier(gain=1e9, slew=1e9, crossover=1e9, noise_gain=1.25):
 
 def params(**first):
     # noise gain 1 + cs/ci leaves no summing-node wiring
-    return {"temp_c": 27.0, "ota1": amplifier(**first), "ota2": amplifier(noise_gain=1.5)}
+    return {"temp_c": 27.0, "ota1": amplifier(**first), "ota2": amplifier(noise_gain=1.5),
+            "trim_offset_ratio": unit_ratios()}
 
 
 def ideal_states(vin, cycles):
@@ -64,6 +66,29 @@ class IdealLoop(unittest.TestCase):
         coded = self.model.run(1, vin_dc=0.0, trim=10, noiseless=True)["out1"][0]
         applied = self.model.run(1, vin_dc=0.015, noiseless=True)["out1"][0]
         self.assertAlmostEqual(coded, applied, places=9)
+
+    def test_trim_ratio_scales_the_sampled_offset(self):
+        # 1 mV of offset; one more unit of ratio at magnitude 10 adds 200 fF x 1 mV = 0.2 fC,
+        # 0.25 mV on 800 fF, with the offset's sign and for either sign of the code
+        for offset in (1e-3, -1e-3):
+            base, raised = params(), params()
+            base["ota1"]["offset_v"] = raised["ota1"]["offset_v"] = offset
+            raised["trim_offset_ratio"][10] += 1.0
+            first = Model(self.folder / "ratio_base", base)
+            second = Model(self.folder / "ratio_raised", raised)
+            for code in (10, -10):
+                moved = (second.run(1, trim=code, noiseless=True)["out1"][0]
+                         - first.run(1, trim=code, noiseless=True)["out1"][0])
+                self.assertAlmostEqual(moved, offset / 4, places=9)
+            # other magnitudes keep the base ratio
+            self.assertAlmostEqual(second.run(1, trim=9, noiseless=True)["out1"][0],
+                                   first.run(1, trim=9, noiseless=True)["out1"][0], places=12)
+
+    def test_trim_ratio_table_must_be_whole(self):
+        short = params()
+        short["trim_offset_ratio"] = short["trim_offset_ratio"][:15]
+        with self.assertRaises(MeasureError):
+            Model(self.folder / "short", short)
 
     def test_noise_follows_the_seed(self):
         first = self.model.run(64, vin_dc=0.1, seed=3)["out1"]

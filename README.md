@@ -155,9 +155,15 @@ on its summing node with the OTA's open-loop gain A taken from a table over the 
 and then settles toward that value for the 3.8 us of the phase, slewing at the OTA's rate
 until the error is below slew times tau and then with the single pole of the loop's
 crossover. The first integrator's charge holds the input and DAC charge on Cs1, the trim
-charge (code x 10 fF x 30 mV), the OTA offset and 1/f noise on Cs1 and half the selected
-trim units, the thermal noise of the summing node sampled through the loop's pole, and the
-kT/C charge of every switched capacitor (Cs1, the selected trim units, Cs21, Cs22). The
+charge (code x 10 fF x 30 mV), the OTA offset and 1/f noise as Cs1 samples them times the
+trim offset ratio of the code, the thermal noise of the summing node sampled through the
+loop's pole, and the kT/C charge of every switched capacitor (Cs1, the selected trim units,
+Cs21, Cs22). The selected units move their top plates on both sides (only the enabled side
+moves its bottom plates), so the offset is sampled by Cs1, those units and every capacitance
+of their top-plate nets to a net that does not move with them; measure/trimwiring.py takes
+that capacitance from the drawn core's extraction in the bench's netlist, and the ratio is
+its sum over both sides at the code over that at code 0 (1.33 at magnitude 4, 1.25 at 8 and
+1.52 at 15 on the present extraction, against 1.2, 1.4 and 1.75 for the units alone). The
 CMFB capacitors move common-mode charge only, which the differential model leaves out.
 Phase 1 settles OTA1 after Cs21 and Cs22 come onto its output. The summing-node wiring Cp
 follows from the closed-loop noise gain 1 + (Cs + Cp)/Ci. Noise comes from fixed seeds,
@@ -227,11 +233,11 @@ mismatch samples inside the trim bench, after the transistor search of that samp
 model takes its block parameters from the block benches at the sample's seed and its
 OTA1 offset from the transistor bench at code 0. The bench prints the model's code and
 residual, the distance to the transistor search's code (row trim_model_code, at most one
-code) and whether they match (trim_model_match, printed). The model's trim array has exact
-binary weights, while the drawn array's steps between neighbouring codes reach 3.7 mV
-(sample 1, codes -7 and -8), so the two searches can part by one code. In the CI run of
-ef76936 they parted by one code on six of the ten samples, each time with the model's code
-one smaller in magnitude, and the model's residual stayed within -0.699 to 0.416 mV.
+code) and whether they match (trim_model_match, printed). The drawn array's steps between
+neighbouring codes depend on the sample's offset, because the wiring of the selected units'
+top plates samples it (-9.5 mV of offset gives 3.76 mV between codes 7 and 8 and 0.54 mV
+between 8 and 9), and the model carries that through its trim offset ratio
+(doc/failures/trim-model-wiring.md).
 
 ## Running
 

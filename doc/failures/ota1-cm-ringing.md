@@ -50,6 +50,11 @@ ends stays 1.7 to 3.8 mV above vcm at tt, 1.3 to 3.9 mV at slow, 3.8 to 5.3 mV a
 tt,slow,fast`, three-unit replica, extracted core). The steady level, about 4 mV at fast,
 is that of both OTAs.
 
+In the `.ci/run` of commit 78b747a, the first with the three units, delivered_linearity read
+14.3, 4.9 and 97.5 uV at tt, slow and fast (15.8, 4.3 and 137.1 uV in the run of ef76936),
+so that row left the pending list; qfg_line's record holds the largest steps at both ends of
+the input range, and the reason for the change at fast was not traced.
+
 ## A first time point that failed
 
 With the new extraction, the start at VDD (wakeup_from_vdd) at tt stopped at its first time
