@@ -19,7 +19,11 @@ FULL_CODE = 15
 
 
 def main(folder):
-    params = block_parameters(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    # The drawn core is not in this bench's netlist, so the trim units alone set how much
+    # offset and 1/f noise code 15 samples: 1.75 times code 0, more than the 1.52 of the
+    # drawn core's wiring (measure/trimwiring.py).
+    params = block_parameters(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, trim_wiring=False)
+    print(f"trim offset ratio at code {FULL_CODE}, units alone: {params['trim_offset_ratio'][FULL_CODE]:.3f}")
     model = Model(folder / "model", params)
     signal = coherent_bin(FREQUENCY, RATE, LENGTH)
     band = int(BAND * LENGTH / RATE)

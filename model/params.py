@@ -14,7 +14,7 @@ from measure.loopgain import phase_margin
 from measure.noise import value_at, white_flicker_fit
 from measure.readers import column, interpolate, need, read_info, read_table
 from measure.slew import slew_rate
-from measure.trimwiring import offset_ratios
+from measure.trimwiring import offset_ratios, unit_ratios
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "model" / "ota_params.sp"
@@ -200,15 +200,21 @@ def amplifier(name, header, netlist, folder):
             "tail_a": tail, "pullup_a": pullup, "cpu_s": cpu}
 
 
-def measure(header, netlist, folder):
+def trim_ratios(netlist_text, wiring):
+    """The offset that each trim magnitude samples over that of code 0: through the drawn
+    core's wiring, which the netlist must then hold, or from the units alone."""
+    return offset_ratios(netlist_text) if wiring else unit_ratios()
+
+
+def measure(header, netlist, folder, trim_wiring=True):
     """Every amplifier figure of the real-number model at the corner that header sets, and
-    the offset that each trim magnitude samples on the netlist's first-integrator core."""
+    the offset that each trim magnitude samples (trim_ratios)."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise MeasureError(f"{path}: missing")
     temperature, vdd = corner(header)
     found = {"temp_c": temperature, "vdd": vdd,
-             "trim_offset_ratio": offset_ratios(Path(netlist).read_text())}
+             "trim_offset_ratio": trim_ratios(Path(netlist).read_text(), trim_wiring)}
     for name in TITLES:
         found[name] = amplifier(name, header, netlist, folder)
     return found

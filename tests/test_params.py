@@ -7,7 +7,7 @@ import unittest
 from pathlib import Path
 
 from measure import MeasureError
-from model.params import SimulationError, check_log, corner, crossover, figures, noise, open_loop, step_slew
+from model.params import SimulationError, check_log, corner, crossover, figures, noise, open_loop, step_slew, trim_ratios
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGETS = [-0.85, -0.68, -0.51, -0.34, -0.17, 0.0, 0.17, 0.34, 0.51, 0.68, 0.85]
@@ -210,6 +210,23 @@ class CommandLine(unittest.TestCase):
                                           env=environment, capture_output=True, text=True)
                     self.assertNotEqual(done.returncode, 0)
                     self.assertFalse(out.exists())
+
+
+class TrimRatios(unittest.TestCase):
+    CORE = ".subckt integrator1_core topp topn vss\nCw0 topp vss 100f\n.ends integrator1_core\n"
+
+    def test_drawn_wiring(self):
+        # 100 fF on topp joins the 400 fF of Cs1 at every code
+        ratios = trim_ratios(self.CORE, wiring=True)
+        self.assertAlmostEqual(ratios[15], (500 + 300) / 500)
+
+    def test_units_alone(self):
+        self.assertAlmostEqual(trim_ratios(self.CORE, wiring=False)[15], 1.75)
+        self.assertAlmostEqual(trim_ratios("", wiring=False)[8], 1.4)
+
+    def test_wiring_asked_without_a_core(self):
+        with self.assertRaises(MeasureError):
+            trim_ratios(".subckt ota1 a b\n.ends ota1\n", wiring=True)
 
 
 if __name__ == "__main__":

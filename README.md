@@ -164,6 +164,8 @@ of their top-plate nets to a net that does not move with them; measure/trimwirin
 that capacitance from the drawn core's extraction in the bench's netlist, and the ratio is
 its sum over both sides at the code over that at code 0 (1.33 at magnitude 4, 1.25 at 8 and
 1.52 at 15 on the present extraction, against 1.2, 1.4 and 1.75 for the units alone). The
+trim and conversion benches use the drawn core's ratios; model_sndr, whose netlist holds
+no drawn core, uses those of the units alone, which sample more at code 15. The
 CMFB capacitors move common-mode charge only, which the differential model leaves out.
 Phase 1 settles OTA1 after Cs21 and Cs22 come onto its output. The summing-node wiring Cp
 follows from the closed-loop noise gain 1 + (Cs + Cp)/Ci. Noise comes from fixed seeds,

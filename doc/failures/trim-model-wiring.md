@@ -34,3 +34,8 @@ with the old term.
 The production search on the new model, run on each sample's transistor offset and block
 benches from that CI run (benches.trim production_trim, outside signoff), picked the
 transistor search's code on all ten samples, with residuals of -0.225 to +0.741 mV.
+
+model_sndr has no drawn core in its netlist (with it, the planted fault on OTA1's input pair
+stopped that bench, because the patched schematic no longer matched the extraction), so it
+keeps the ratios of the units alone, 1.75 at code 15 against 1.52 with the wiring, and reads
+sndr_full_trim with the larger offset and 1/f noise (78.32 dB at tt, signoff sim model_sndr).
