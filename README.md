@@ -24,11 +24,10 @@ signoff/segdom.toml simulates it from the exact reduction of its extraction, cap
 only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
 are not met stand in signoff/pending.
 
-Every figure below is from the `.ci/run` of commit ef76936 on a clean clone (8 cores), which
-ended SIGNOFF OPEN for signoff/segdom.toml (43 of 45 items passed, the two failing rows on the
+Every figure below is from the `.ci/run` of commit f728bb0 on a clean clone (8 cores), which
+ended SIGNOFF OPEN for signoff/segdom.toml (45 of 46 items passed, the failing row on the
 pending list, the three planted faults caught) and SIGNOFF PASS for signoff/integrator1.toml.
-Every whole-modulator record ran to its end. Its transistor figures equal those of the CI
-run of 4e5f619; no circuit changed between the two commits. The source is the drawn core's
+Every whole-modulator record ran to its end. The source is the drawn core's
 reduced extraction with the other blocks as schematics, except where the last column says
 schematic, model (the real-number model with block parameters simulated at the same corner)
 or logic. doc/datasheet.md is generated from the same run (`make datasheet`).
@@ -36,38 +35,39 @@ or logic. doc/datasheet.md is generated from the same run (`make datasheet`).
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | conversion |
-| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | 0.172 | conversion |
-| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | conversion |
-| conversion_edge_step (project) | at most 1 ns | 0.512 | 0.514 | 0.512 | conversion |
-| sampling_linearity | at most 100 uV | | 6.77 | | qfg_line |
-| delivered_linearity (project) | at most 100 uV | 15.8 | 4.3 | 137.1 (pending) | qfg_line |
-| summing_min (project) | at least 0.02 V | 0.099 | 0.086 | 0.112 | qfg_line |
+| conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | 0.049 | conversion |
+| conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.960 | 0.738 | conversion |
+| conversion_edge_step (project) | at most 1 ns | 0.512 | 0.542 | 0.512 | conversion |
+| sampling_linearity | at most 100 uV | | 6.76 | | qfg_line |
+| delivered_linearity (project) | at most 100 uV | 14.3 | 4.9 | 97.5 | qfg_line |
+| summing_min (project) | at least 0.02 V | 0.098 | 0.085 | 0.111 | qfg_line |
 | phase_gap (project) | at least 2 at slow | | 2.135 | | qfg_line |
-| ota1_dm_phase_margin | at least 60 deg | 86.3 | 102.3 | 69.7 | ota1_loop, schematic |
-| ota1_cm_phase_margin | at least 45 deg | 71.0 | 79.4 | 55.5 | ota1_loop, schematic |
+| ota1_dm_phase_margin | at least 60 deg | 76.3 | 88.0 | 61.8 | ota1_loop, schematic |
+| ota1_cm_phase_margin | at least 45 deg | 76.8 | 82.5 | 64.4 | ota1_loop, schematic |
 | ota2_dm_phase_margin | at least 60 deg | 81.3 | 100.7 | 63.7 | ota2_loop, schematic |
 | ota2_cm_phase_margin | at least 45 deg | 97.1 | 113.4 | 80.5 | ota2_loop, schematic |
-| ota1_saturation (project) | at least 0 mV at slow | | -9.9 (pending) | | ota1_loop, schematic |
-| wakeup (slowest of 0.05, -0.6 and 0.6 V) | at most 100 us | 38.9 | 31.1 | 46.7 | wakeup |
-| wakeup_p50mv, wakeup_n600mv, wakeup_p600mv (project) | at most 100 us | 31.1, 38.9, 31.1 | 31.1, 31.1, 31.1 | 35.0, 46.7, 35.0 | wakeup |
-| wakeup_stretch (printed) | 40 us | 38.9 | 31.1 | 46.7 (missed) | wakeup |
-| wakeup_from_vdd (project, -0.6 V) | at most 100 us | 38.9 | 31.1 | 46.7 | wakeup |
-| wakeup_bias (project, ib1, ib2, cmbias) | at most 100 us | 5.66 | 5.69 | 5.36 | wakeup |
+| ota1_saturation (project) | at least 0 mV at slow | | -10.0 (pending) | | ota1_loop, schematic |
+| wakeup (slowest of 0.05, -0.6 and 0.6 V) | at most 100 us | 31.1 | 31.1 | 38.9 | wakeup |
+| wakeup_p50mv, wakeup_n600mv, wakeup_p600mv (project) | at most 100 us | 31.1, 31.1, 31.1 | 31.1, 31.1, 31.1 | 35.0, 38.9, 35.0 | wakeup |
+| wakeup_ff_low (project, -0.6 V, ff, 1.08 V, 3.0 V, 70 C) | at most 100 us | | | 31.1 | wakeup |
+| wakeup_stretch (printed) | 40 us | 31.1 | 31.1 | 38.9 | wakeup |
+| wakeup_from_vdd (project, -0.6 V) | at most 100 us | 31.1 | 31.1 | 38.9 | wakeup |
+| wakeup_bias (project, ib1, ib2, cmbias) | at most 100 us | 5.65 | 5.68 | 5.37 | wakeup |
 | vddh_output_changes, both supply orders (project) | 0 | | 0, 0 | 0, 0 | wakeup |
 | gate_rest (project) | -600 to 50 mV | 34.5 | 32.6 | 41.7 | wakeup |
 | hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | 2.78, 1.21 | 2.48, 1.09 | 3.08, 1.33 | hv_oxide |
-| pd_current | at most 50 nA | | | 46.2 | pd_current |
-| trim_injection (project) | at most 5 % | 1.742 | | | trim without mismatch |
-| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.832 to 0.229 | | | trim |
+| pd_current | at most 50 nA | | | 46.3 | pd_current |
+| trim_injection (project) | at most 5 % | 1.882 | | | trim without mismatch |
+| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.204 to 0.712 | | | trim |
 | trim_repeat (project) | at most 10 uV | 0 on every sample | | | trim |
-| power | at most 5 uW | 2.43 | | | power (1.79 uW from VDD, 0.64 uW from VDDH) |
-| sndr | at least 68 dB | 82.38 | 82.43 | 81.37 | model_sndr, model |
-| sndr_stretch (printed) | 74 dB | 82.38 | 82.43 | 81.37 | model_sndr, model |
-| sndr_full_trim (project, code 15) | at least 68 dB | 79.43 | 79.59 | 78.93 | model_sndr, model |
-| agreement, three inputs | at most 4 counts | 0 | 0 | 0 | conversion, model against the record |
-| trim_model_residual (project), 10 samples | within ±1 mV | -0.699 to 0.416 | | | trim, model |
-| trim_model_code (project), 10 samples | at most 1 code | 0 or 1 | | | trim, model against transistors |
-| trim_model_match (printed) | 1 | 0.4 | | | trim, model against transistors |
+| power | at most 5 uW | 2.48 | | | power (1.84 uW from VDD, 0.64 uW from VDDH) |
+| sndr | at least 68 dB | 81.99 | 82.27 | 81.65 | model_sndr, model |
+| sndr_stretch (printed) | 74 dB | 81.99 | 82.27 | 81.65 | model_sndr, model |
+| sndr_full_trim (project, code 15) | at least 68 dB | 78.32 | 78.62 | 77.70 | model_sndr, model |
+| agreement, three inputs | at most 4 counts | 0, 0, 0 | 0, 0, 0 | 0, 1, 0 | conversion, model against the record |
+| trim_model_residual (project), 10 samples | within ±1 mV | -0.225 to 0.741 | | | trim, model |
+| trim_model_code (project), 10 samples | at most 1 code | 0 on every sample | | | trim, model against transistors |
+| trim_model_match (printed) | 1 | 1.0 | | | trim, model against transistors |
 | decimator_bench, decimator_coverage | 0 failures, at least 1000 words | 0, 1028 | | | decimator_bench, logic |
 | decimator_reset | 0 unknown bits | 0 | | | decimator_reset, logic |
 | decimator_route, setup and hold slack with 5% derate | 0, at least 0 ns | 0, 3796.8 (slow), 0.132 (fast) | | | decimator_flow, logic |
@@ -194,11 +194,11 @@ middle of the phase 1 after each phase 2, over the cycles of the first 16 before
 differing decision. At ±0.6 V the ideal loop puts the second integrator exactly at zero in
 cycle 3, so noise decides that cycle's bit either way. The drawn first integrator
 integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.3649 V against 0.3750 V at
-0.6 V and tt, in the CI run of ef76936), which the model, built from the schematic, does not
-know. In that run ones_error was 0 on all nine records; no decision differed within the
-first 16 cycles, and integrator_difference_mv was 5.7 to 17.7 mV at 0.05 and 0.6 V and 62.5
-to 76.5 mV at -0.6 V, where the second integrator of the circuit stood 62 to 77 mV from the
-model's in cycle 15 (70.0 mV against 1.6 mV at tt) while the first stayed within 14 mV. A
+0.6 V and tt, in the CI run of f728bb0), which the model, built from the schematic, does not
+know. In that run ones_error was 0 on eight records and 1 on the fast record at 0.05 V, and
+integrator_difference_mv was 5.8 to 17.7 mV at 0.05 and 0.6 V and 62.3 to 76.0 mV at
+-0.6 V, where the second integrator of the circuit stood 62 to 76 mV from the model's in
+cycle 15 (69.7 mV against 1.6 mV at tt) while the first stayed within 14 mV. A
 copy of the model with a2 halved moves the figure (tests/test_model.py).
 
 ## Decimator
@@ -239,7 +239,8 @@ code) and whether they match (trim_model_match, printed). The drawn array's step
 neighbouring codes depend on the sample's offset, because the wiring of the selected units'
 top plates samples it (-9.5 mV of offset gives 3.76 mV between codes 7 and 8 and 0.54 mV
 between 8 and 9), and the model carries that through its trim offset ratio
-(doc/failures/trim-model-wiring.md).
+(doc/failures/trim-model-wiring.md). In the CI run of f728bb0 the model picked the
+transistor search's code on all ten samples, with residuals of -0.225 to 0.741 mV.
 
 ## Running
 
@@ -302,6 +303,16 @@ wakeup record of 206 us (26.4 periods) at fast devices with VDD 1.08 V and VDDH 
 434 against 434 accepted and 122 against 121 rejected points a period. The analysis took
 159.3 s against 149.3 s, each beside other runs on the machine, so the points and
 iterations are the figures to compare.
+
+The `.ci/run` of f728bb0 on a clean clone took 64 min 46 s of wall time on 8 cores, over
+the hour that the earlier runs kept; its CPU total was not recorded. The spec check of
+signoff/segdom.toml took 3402 s, the three planted faults 462 s after it, and
+signoff/integrator1.toml ran beside (its spec check 760 s). The nine conversion records used
+237.4 min of analysis time (1489 to 1693 s each) for the same work a period as before (2071
+to 2351 iterations, 456 to 500 accepted and 125 to 148 rejected points), so each iteration
+took about a fifth longer than in the run of ef76936. The wakeup runs of tt, slow and fast,
+each three records with the -0.6 V record now 206 us long, used 1327, 1353 and 1205 s, and
+the record at fast devices with both supplies low 205 s.
 
 The `.ci/run` of ef76936 on a clean clone took 54 min 54 s of wall time on 8 cores; its CPU
 total was not recorded. The spec check of signoff/segdom.toml took 2779 s, the three planted

@@ -101,11 +101,12 @@ within 0.12 mV of the reference options.
 | LVS | 413 devices and 32 ports match | layout |
 | wiring capacitance | 4068 fF | extracted layout (capacitance only) |
 | area | 38837 um2 | layout |
-| sampling_linearity at slow | 7.5 uV (limit 100 uV) | extracted layout, qfg_line |
+| sampling_linearity at slow | 6.76 uV (limit 100 uV) | extracted layout, qfg_line |
 | fault cs1_plates_crossed | caught by LVS | layout |
 
 DRC, LVS, wiring and area are of the layout with the three-unit replica in OTA1 (`make
-extraction`, then `signoff run signoff/integrator1.toml --only drc,lvs`).
+extraction`, then `signoff run signoff/integrator1.toml --only drc,lvs`); sampling_linearity
+is from signoff/integrator1.toml in the `.ci/run` of commit f728bb0.
 
 The first wiring, before the two halves were wired alike, read 225.1 uV on the same bench
 (doc/failures/sampling-linearity.md).
