@@ -12,8 +12,7 @@ The model multiplies its input-referred offset, which the transistor bench reads
 the ratio. Without wiring (a schematic core) the ratio is 1 + units / Cs1.
 """
 
-import re
-
+from layout.reduce_extraction import number
 from measure import MeasureError
 
 CORE = "integrator1_core"
@@ -21,15 +20,14 @@ SAMPLING_FF = 200.0           # Cs1, a side
 UNIT_FF = 10.0                # trim LSB
 BITS = 4
 SIDES = ("p", "n")
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def farads(text):
-    """A SPICE value with or without a scale suffix, in farads."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)f?", text.strip().lower())
-    if not match:
-        raise MeasureError(f"capacitance {text!r} is not a number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+    """A capacitor value of the extraction, read as layout/reduce_extraction.py reads them."""
+    try:
+        return number(text.strip())
+    except ValueError:
+        raise MeasureError(f"capacitance {text!r} is not a number") from None
 
 
 def core_couplings(netlist_text):
@@ -76,14 +74,18 @@ def sampling_capacitance(couplings, side, magnitude):
     return total
 
 
-def offset_ratios(netlist_text):
+def ratios(couplings):
     """The offset that each trim magnitude samples, over that of code 0, for 0 to 15."""
-    couplings = core_couplings(netlist_text)
     sampled = [sum(sampling_capacitance(couplings, side, magnitude) for side in SIDES)
                for magnitude in range(2 ** BITS)]
     return [value / sampled[0] for value in sampled]
 
 
+def offset_ratios(netlist_text):
+    """The ratios through the wiring of the drawn core in the netlist."""
+    return ratios(core_couplings(netlist_text))
+
+
 def unit_ratios():
-    """The ratios of a core without wiring: Cs1 and the selected units alone."""
-    return [1 + UNIT_FF * magnitude / SAMPLING_FF for magnitude in range(2 ** BITS)]
+    """The ratios of a core without wiring: Cs1 and the selected units alone, 1 + units / Cs1."""
+    return ratios({})

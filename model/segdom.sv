@@ -60,8 +60,8 @@ module segdom_model (
   initial begin
     noise_on = !$test$plusargs("noiseless");
     temp_c = segdom_params::value("temp_c");
-    for (int magnitude = 0; magnitude < 16; magnitude++)
-      trim_offset_ratio[magnitude] = segdom_params::value($sformatf("trim_offset_ratio_%0d", magnitude));
+    for (int index = 0; index < 16; index++)
+      trim_offset_ratio[index] = segdom_params::value($sformatf("trim_offset_ratio_%0d", index));
   end
 
   amplifier_model #(.NAME("ota1"), .SEED_OFFSET(1)) ota1 ();
@@ -78,6 +78,7 @@ module segdom_model (
 
   // LOOP
   real x1, x2, sampled, kick, q1, q2, csel, cp1, cp2;
+  int  magnitude;
   int  decision, last_decision;
   bit  first;
 
@@ -104,9 +105,10 @@ module segdom_model (
       // side's bottom plates. The selected units move their top plates on both sides, so the
       // amplifier's offset and 1/f noise are sampled by Cs1, those units and the drawn wiring
       // of their top-plate nets, trim_offset_ratio times what code 0 samples.
-      csel = CTRIM_UNIT * (trim_code < 0 ? -trim_code : trim_code);
+      magnitude = trim_code < 0 ? -trim_code : trim_code;
+      csel = CTRIM_UNIT * magnitude;
       q1 = CS1 * (vin - decision * FULL_SCALE) + trim_code * CTRIM_UNIT * TRIM_STEP
-           + CS1 * trim_offset_ratio[trim_code < 0 ? -trim_code : trim_code] * ota1.input_offset()
+           + CS1 * trim_offset_ratio[magnitude] * ota1.input_offset()
            + (CS1 + csel) * ota1.sampled_noise() + switched_charge(CS1) + switched_charge(csel);
       cp1 = ota1.summing_wiring(CS1, CI1);
 
