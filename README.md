@@ -144,6 +144,16 @@ comparator stays in reset through the first strobe, so the first decision of a c
 always -1, and the integrators start from the zero charge of the presets. pd must be high
 while either supply ramps.
 
+These times hold for ibias driven as in the benches: an ideal 20 nA source with no
+capacitance of its own at the pin, only the modulator's wiring. In power-down XMOFF in
+spice/bias.spice holds the lower stacked input diode at vss, so after pd falls the 20 nA
+must lift the pin by one more gate-source voltage before the timer sink, mirrored from that
+diode, draws its current. Capacitance at ibias therefore delays the preset release. With
+5 pF from ibias to ground the slow corner released the presets 124.9 us after pd and woke up
+at 154.4 us, past the 100 us limit (one signoff sim run of the wakeup bench at slow, -0.6 V,
+with that capacitor added to a copy of commit ee08881, first integrator extracted; it is
+not among the signoff runs). No smaller capacitance was run, so no bound is given.
+
 ## Real-number model
 
 model/segdom.sv is a real-number SystemVerilog model of the loop that advances one clock

@@ -69,6 +69,17 @@ dout settles in phase 2 and holds until the next phase 1 ends. The benches read 
 middle of phase 2. Each input pin charges 200 fF every period, so the source must settle
 within half a period. The benches drive each input through 1 kohm with 2 pF to ground.
 
+The wake-up figures hold for ibias driven as in the benches: an ideal 20 nA source with no
+capacitance of its own at the pin, only the modulator's wiring. In power-down the lower of
+the two stacked input diodes is held at vss, so after pd falls the 20 nA must lift the pin
+by one more gate-source voltage, and the preset timer, mirrored from that diode, waits for
+it. Capacitance at ibias therefore delays the preset release. With 5 pF from ibias to
+ground, the slow corner released the presets 124.9 us after pd and woke up at 154.4 us,
+past the 100 us limit (one signoff sim run of the wakeup bench at slow, -0.6 V, with that
+capacitor added to a copy of commit ee08881, transistors with the first integrator
+extracted; it is not among the signoff runs). No smaller capacitance was run, so no bound
+is given.
+
 ## Operating conditions
 
 | parameter | min | typ | max | unit |
