@@ -30,7 +30,9 @@ pending list, the three planted faults caught) and SIGNOFF PASS for signoff/inte
 Every whole-modulator record ran to its end. The source is the drawn core's
 reduced extraction with the other blocks as schematics, except where the last column says
 schematic, model (the real-number model with block parameters simulated at the same corner)
-or logic. doc/datasheet.md is generated from the same run (`make datasheet`).
+or logic. doc/datasheet.md is generated from the same run (`make datasheet`). The `.ci/run`
+of d8a1aec, after which only documents changed, ended with the same verdicts and gave every
+figure of this table again.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -313,6 +315,14 @@ wakeup record of 206 us (26.4 periods) at fast devices with VDD 1.08 V and VDDH 
 434 against 434 accepted and 122 against 121 rejected points a period. The analysis took
 159.3 s against 149.3 s, each beside other runs on the machine, so the points and
 iterations are the figures to compare.
+
+The `.ci/run` of d8a1aec on a clean clone took 48 min 10 s of wall time on 8 cores; its CPU
+total was not recorded. The spec check of signoff/segdom.toml took 2477 s, the three planted
+faults 392 s after it, and signoff/integrator1.toml ran beside (its spec check 560 s). The
+nine conversion records used 175.7 min of analysis time (1086 to 1234 s each) for the same
+work a period as in the run of f728bb0 (2071 to 2351 iterations, 457 to 500 accepted and
+125 to 148 rejected points). The wakeup runs of tt, slow and fast used 968, 998 and 962 s,
+and the record at fast devices with both supplies low 197 s.
 
 The `.ci/run` of f728bb0 on a clean clone took 64 min 46 s of wall time on 8 cores, over
 the hour that the earlier runs kept; its CPU total was not recorded. The spec check of

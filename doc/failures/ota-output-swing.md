@@ -59,7 +59,8 @@ and its M3 margin of 4.3 mV at fast, still positive.
 ## Taken back
 
 The output stages without cascodes (and with cmctl acting through the first stage only) did
-not keep the output common mode. On the whole modulator with the drawn core extracted,
+not keep the output common mode; the attempts to keep it, with their figures and runs, are
+attempts 2 to 7 of doc/failures/ota1-cm-loop.md, and attempt 8 there is this return. On the whole modulator with the drawn core extracted,
 OTA1's common mode sat about 10 mV high in phase 1 at fast with no capacitor at cmctl, and
 wakeup read 115.3 us there (signoff sim wakeup --corner fast on commit 9533151 with that
 capacitor taken out). The amplifiers and cmfb went back to the netlists of commit 05bd355, on
