@@ -6,9 +6,10 @@ R1 to R10 come from that review, R11 to R16 from a second reading of the plan an
 the first transistor runs. N1 to N10 come from the review of the first netlists and V1 to
 V5 from the review of the revised plan; S1, S2, D2 to D4 from the review of the third
 landing and W1 to W3 from the review of the third revision; C1 from a wake-up run of
-the drawn core at fast devices with both supplies low. Where a row says open, its fix
-is not built yet. Each row names the bench or run that covers it. A bench that
-is built but not yet met is on the pending list with its figure.
+the drawn core at fast devices with both supplies low; L1 from a check of the drawn core
+against the kit's rules. Where a row says open, its fix is not built yet. Each row names
+the bench or run that covers it. A bench that is built but not yet met is on the pending
+list with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +276,12 @@ is built but not yet met is on the pending list with its figure.
      - serious
      - Three-unit replica MR, MX (doc/failures/ota1-cm-ringing.md).
      - wakeup_ff_low; wakeup_n600mv over 200 us
+   * - L1
+     - The Metal5 bottom plates of CCP and CCN (16.42 um square) stood 0.5 um apart, under
+       the 0.6 um of Mn.f beside a line wider than 10 um over a run of more than 10 um.
+     - moderate
+     - spacing() in layout/integrator1.py sets 1.8 um between the MIMs of two capacitors
+       side by side whose plates meet Mn.f's width and run, so the plates stand 0.6 um
+       apart.
+     - no CI check: the kit's KLayout deck in signoff's drc does not report Mn.f between
+       these plates; a region measurement of the GDS, run once outside CI

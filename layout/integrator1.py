@@ -171,6 +171,9 @@ MARGIN = 0.5                          # from a row's metal to the first track
 TRUNK = 0.6                           # side trunk pitch on Metal2
 ARRAY_PITCH = 0.7                     # track pitch in the capacitor array
 DEVICE_GAP = 0.6
+MIM_PLATE = 0.6                       # cap_cmim's Metal5 bottom plate beyond the MIM, each side
+WIDE_LINE = 10.0                      # Mn.f: beside a line wider than this, over a run longer
+WIDE_SPACE = 0.6                      # than it, metal keeps this space
 ROW_GAP = 1.0
 
 
@@ -361,7 +364,18 @@ def oriented(geometry, flags):
 
 
 # ROWS
+def plate(geometry):
+    """The Metal5 bottom plate of a cap_cmim: MIM_PLATE beyond its MIM on each side."""
+    return core(geometry).enlarged(MIM_PLATE, MIM_PLATE)
+
+
 def spacing(one, other):
+    if one.kind == other.kind == "capacitor":
+        plates = plate(one), plate(other)
+        wide = max(min(box.width(), box.height()) for box in plates) > WIDE_LINE
+        run = min(box.height() for box in plates) > WIDE_LINE    # side by side in a row
+        if wide and run:
+            return 2 * MIM_PLATE + WIDE_SPACE
     if "capacitor" in (one.kind, other.kind):
         return 1.7
     if "resistor" in (one.kind, other.kind):

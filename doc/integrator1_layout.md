@@ -104,9 +104,18 @@ within 0.12 mV of the reference options.
 | sampling_linearity at slow | 6.76 uV (limit 100 uV) | extracted layout, qfg_line |
 | fault cs1_plates_crossed | caught by LVS | layout |
 
-DRC, LVS, wiring and area are of the layout with the three-unit replica in OTA1 (`make
-extraction`, then `signoff run signoff/integrator1.toml --only drc,lvs`); sampling_linearity
-is from signoff/integrator1.toml in the `.ci/run` of commit f728bb0.
+DRC, LVS, wiring and area are of the layout with the three-unit replica in OTA1 and 1.8 um
+between the MIMs of CCP and CCN (`make extraction`, then `signoff run
+signoff/integrator1.toml --only drc,lvs,pex`); sampling_linearity is from
+signoff/integrator1.toml in the `.ci/run` of commit f728bb0.
+
+The Metal5 bottom plates of CCP and CCN are 16.42 um square, so Mn.f asks 0.6 um between
+them: beside a line wider than 10 um, over a run of more than 10 um. The kit's KLayout deck
+that signoff runs does not report Mn.f between two such separate plates, so no check in CI
+measures this space. layout/integrator1.py keeps it in spacing(): two capacitors side by side
+in a row, one plate wider than 10 um and both taller than 10 um, stand 2 x 0.6 um (plate
+beyond MIM) + 0.6 um apart. No other Metal1 to Metal5 shape of the core is wider than 10 um
+(a KLayout region measurement of this layout's GDS, run once outside CI).
 
 The first wiring, before the two halves were wired alike, read 225.1 uV on the same bench
 (doc/failures/sampling-linearity.md).
