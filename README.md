@@ -24,25 +24,23 @@ signoff/segdom.toml simulates it from the exact reduction of its extraction, cap
 only; the other blocks are schematics with junction areas and estimated wire loads. Rows that
 are not met stand in signoff/pending.
 
-Every figure below is from the `.ci/run` of commit f728bb0 on a clean clone (8 cores), which
+Every figure below is from the `.ci/run` of commit ad41ddd on a clean clone (8 cores), which
 ended SIGNOFF OPEN for signoff/segdom.toml (45 of 46 items passed, the failing row on the
 pending list, the three planted faults caught) and SIGNOFF PASS for signoff/integrator1.toml.
 Every whole-modulator record ran to its end. The source is the drawn core's
 reduced extraction with the other blocks as schematics, except where the last column says
 schematic, model (the real-number model with block parameters simulated at the same corner)
-or logic. doc/datasheet.md is generated from the same run (`make datasheet`). The `.ci/run`
-of d8a1aec, after which only documents changed, ended with the same verdicts and gave every
-figure of this table again.
+or logic. doc/datasheet.md is generated from the same run (`make datasheet`).
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
 | conversion_tt, conversion, vin_dc -0.6 V | at most 2 mV | 0.738 | 0.738 | 0.960 | conversion |
 | conversion_tt, conversion, vin_dc 0.05 V | at most 2 mV | 0.172 | 0.172 | 0.049 | conversion |
 | conversion_tt, conversion, vin_dc 0.6 V | at most 2 mV | 0.738 | 0.960 | 0.738 | conversion |
-| conversion_edge_step (project) | at most 1 ns | 0.512 | 0.542 | 0.512 | conversion |
+| conversion_edge_step (project) | at most 1 ns | 0.512 | 0.512 | 0.512 | conversion |
 | sampling_linearity | at most 100 uV | | 6.76 | | qfg_line |
-| delivered_linearity (project) | at most 100 uV | 14.3 | 4.9 | 97.5 | qfg_line |
-| summing_min (project) | at least 0.02 V | 0.098 | 0.085 | 0.111 | qfg_line |
+| delivered_linearity (project) | at most 100 uV | 14.2 | 4.7 | 96.8 | qfg_line |
+| summing_min (project) | at least 0.02 V | 0.0975 | 0.085 | 0.111 | qfg_line |
 | phase_gap (project) | at least 2 at slow | | 2.135 | | qfg_line |
 | ota1_dm_phase_margin | at least 60 deg | 76.3 | 88.0 | 61.8 | ota1_loop, schematic |
 | ota1_cm_phase_margin | at least 45 deg | 76.8 | 82.5 | 64.4 | ota1_loop, schematic |
@@ -59,15 +57,15 @@ figure of this table again.
 | gate_rest (project) | -600 to 50 mV | 34.5 | 32.6 | 41.7 | wakeup |
 | hv_oxide, hv_oxide_clockgen (project) | at most 3.3 V | 2.78, 1.21 | 2.48, 1.09 | 3.08, 1.33 | hv_oxide |
 | pd_current | at most 50 nA | | | 46.3 | pd_current |
-| trim_injection (project) | at most 5 % | 1.882 | | | trim without mismatch |
-| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.204 to 0.712 | | | trim |
+| trim_injection (project) | at most 5 % | 1.883 | | | trim without mismatch |
+| offset_trimmed, 10 mismatch samples | within ±1 mV | -0.370 to 0.579 | | | trim |
 | trim_repeat (project) | at most 10 uV | 0 on every sample | | | trim |
 | power | at most 5 uW | 2.48 | | | power (1.84 uW from VDD, 0.64 uW from VDDH) |
 | sndr | at least 68 dB | 81.99 | 82.27 | 81.65 | model_sndr, model |
 | sndr_stretch (printed) | 74 dB | 81.99 | 82.27 | 81.65 | model_sndr, model |
 | sndr_full_trim (project, code 15) | at least 68 dB | 78.32 | 78.62 | 77.70 | model_sndr, model |
 | agreement, three inputs | at most 4 counts | 0, 0, 0 | 0, 0, 0 | 0, 1, 0 | conversion, model against the record |
-| trim_model_residual (project), 10 samples | within ±1 mV | -0.225 to 0.741 | | | trim, model |
+| trim_model_residual (project), 10 samples | within ±1 mV | -0.448 to 0.554 | | | trim, model |
 | trim_model_code (project), 10 samples | at most 1 code | 0 on every sample | | | trim, model against transistors |
 | trim_model_match (printed) | 1 | 1.0 | | | trim, model against transistors |
 | decimator_bench, decimator_coverage | 0 failures, at least 1000 words | 0, 1028 | | | decimator_bench, logic |
@@ -76,7 +74,10 @@ figure of this table again.
 
 Every record's longest step within 5 ns after a clock edge was 0.51 ns or less (the rows
 conversion_edge_step, trim_edge_step, power_edge_step, qfg_line_edge_step and
-wakeup_edge_step). The untrimmed offset of the ten samples has a sigma of 4.88 mV.
+wakeup_edge_step). The untrimmed offset of the ten samples has a sigma of 4.13 mV. A sample's
+mismatch is drawn with its fixed seed over the devices in the order of the netlist, which for
+the drawn core is the order in which Magic's extraction lists them, so a change of the
+layout can draw other offsets for the same samples.
 
 Each conversion record starts from the reset state: pd falls at 6 us, the presets hold
 both integrators at zero charge until they let go at a falling clock edge, and the first
@@ -206,8 +207,8 @@ middle of the phase 1 after each phase 2, over the cycles of the first 16 before
 differing decision. At ±0.6 V the ideal loop puts the second integrator exactly at zero in
 cycle 3, so noise decides that cycle's bit either way. The drawn first integrator
 integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.3649 V against 0.3750 V at
-0.6 V and tt, in the CI run of f728bb0), which the model, built from the schematic, does not
-know. In that run ones_error was 0 on eight records and 1 on the fast record at 0.05 V, and
+0.6 V and tt, in the CI runs of f728bb0 and ad41ddd), which the model, built from the
+schematic, does not know. In both runs ones_error was 0 on eight records and 1 on the fast record at 0.05 V, and
 integrator_difference_mv was 5.8 to 17.7 mV at 0.05 and 0.6 V and 62.3 to 76.0 mV at
 -0.6 V, where the second integrator of the circuit stood 62 to 76 mV from the model's in
 cycle 15 (69.7 mV against 1.6 mV at tt) while the first stayed within 14 mV. A
@@ -251,8 +252,8 @@ code) and whether they match (trim_model_match, printed). The drawn array's step
 neighbouring codes depend on the sample's offset, because the wiring of the selected units'
 top plates samples it (-9.5 mV of offset gives 3.76 mV between codes 7 and 8 and 0.54 mV
 between 8 and 9), and the model carries that through its trim offset ratio
-(doc/failures/trim-model-wiring.md). In the CI run of f728bb0 the model picked the
-transistor search's code on all ten samples, with residuals of -0.225 to 0.741 mV.
+(doc/failures/trim-model-wiring.md). In the CI run of ad41ddd the model picked the
+transistor search's code on all ten samples, with residuals of -0.448 to 0.554 mV.
 
 ## Running
 
@@ -315,6 +316,16 @@ wakeup record of 206 us (26.4 periods) at fast devices with VDD 1.08 V and VDDH 
 434 against 434 accepted and 122 against 121 rejected points a period. The analysis took
 159.3 s against 149.3 s, each beside other runs on the machine, so the points and
 iterations are the figures to compare.
+
+The `.ci/run` of ad41ddd on a clean clone took 51 min 13 s of wall time on 8 cores; its CPU
+total was not recorded. The spec check of signoff/segdom.toml took 2654 s, the three planted
+faults 402 s after it, and signoff/integrator1.toml ran beside (its spec check 637 s). The
+nine conversion records used 182.1 min of analysis time (1104 to 1298 s each) for the same
+work a period as in the run of d8a1aec (2071 to 2350 iterations, 457 to 499 accepted and
+125 to 148 rejected points), so the 0.6 um between the plates of CCP and CCN changed no
+record's cost. The wakeup runs of tt, slow and fast used 1026, 1134 and 994 s, and the
+record at fast devices with both supplies low 250 s for 1955 iterations, 433 accepted and
+122 rejected points a period (26.4 periods).
 
 The `.ci/run` of d8a1aec on a clean clone took 48 min 10 s of wall time on 8 cores; its CPU
 total was not recorded. The spec check of signoff/segdom.toml took 2477 s, the three planted

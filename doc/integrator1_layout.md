@@ -107,7 +107,7 @@ within 0.12 mV of the reference options.
 DRC, LVS, wiring and area are of the layout with the three-unit replica in OTA1 and 1.8 um
 between the MIMs of CCP and CCN (`make extraction`, then `signoff run
 signoff/integrator1.toml --only drc,lvs,pex`); sampling_linearity is from
-signoff/integrator1.toml in the `.ci/run` of commit f728bb0.
+signoff/integrator1.toml in the `.ci/run` of commit ad41ddd.
 
 The Metal5 bottom plates of CCP and CCN are 16.42 um square, so Mn.f asks 0.6 um between
 them: beside a line wider than 10 um, over a run of more than 10 um. The kit's KLayout deck
@@ -137,8 +137,8 @@ On the first wiring of the core the trim bench read 30.5 % and 4.679 mV
 last steps of the staircase, the only ones without an input change; qfg_line now fits the
 input change and the integrator output as linear terms (doc/failures/drawn-delivered-linearity.md).
 These figures were read with the amplifiers of commit 9216328, which were taken back
-(doc/failures/ota-output-swing.md); the present netlist reads delivered_linearity at 19.1,
-6.6 and 117.7 uV at tt, slow and fast.
+(doc/failures/ota-output-swing.md); in the `.ci/run` of ad41ddd the present netlist read
+delivered_linearity at 14.2, 4.7 and 96.8 uV at tt, slow and fast.
 
 ## Known limits
 
