@@ -208,11 +208,11 @@ differing decision. At ±0.6 V the ideal loop puts the second integrator exactly
 cycle 3, so noise decides that cycle's bit either way. The drawn first integrator
 integrates about 2.7% less than Cs1/Ci1 in the first cycle (0.3649 V against 0.3750 V at
 0.6 V and tt, in the CI runs of f728bb0 and ad41ddd), which the model, built from the
-schematic, does not know. In both runs ones_error was 0 on eight records and 1 on the fast record at 0.05 V, and
-integrator_difference_mv was 5.8 to 17.7 mV at 0.05 and 0.6 V and 62.3 to 76.0 mV at
--0.6 V, where the second integrator of the circuit stood 62 to 76 mV from the model's in
-cycle 15 (69.7 mV against 1.6 mV at tt) while the first stayed within 14 mV. A
-copy of the model with a2 halved moves the figure (tests/test_model.py).
+schematic, does not know. In both runs ones_error was 0 on eight records and 1 on the fast
+record at 0.05 V, and integrator_difference_mv was 5.8 to 17.7 mV at 0.05 and 0.6 V and
+62.3 to 76.0 mV at -0.6 V, where the second integrator of the circuit stood 62 to 76 mV from
+the model's in cycle 15 (69.7 mV against 1.6 mV at tt) while the first stayed within 14 mV.
+A copy of the model with a2 halved moves the figure (tests/test_model.py).
 
 ## Decimator
 
@@ -322,10 +322,10 @@ total was not recorded. The spec check of signoff/segdom.toml took 2654 s, the t
 faults 402 s after it, and signoff/integrator1.toml ran beside (its spec check 637 s). The
 nine conversion records used 182.1 min of analysis time (1104 to 1298 s each) for the same
 work a period as in the run of d8a1aec (2071 to 2350 iterations, 457 to 499 accepted and
-125 to 148 rejected points), so the 0.6 um between the plates of CCP and CCN changed no
-record's cost. The wakeup runs of tt, slow and fast used 1026, 1134 and 994 s, and the
-record at fast devices with both supplies low 250 s for 1955 iterations, 433 accepted and
-122 rejected points a period (26.4 periods).
+125 to 148 rejected points; ranges over the nine records, not compared record by record).
+The wakeup runs of tt, slow and fast used 1026, 1134 and 994 s, and the record at fast
+devices with both supplies low 250 s for 1955 iterations, 433 accepted and 122 rejected
+points a period (26.4 periods).
 
 The `.ci/run` of d8a1aec on a clean clone took 48 min 10 s of wall time on 8 cores; its CPU
 total was not recorded. The spec check of signoff/segdom.toml took 2477 s, the three planted
